@@ -1,0 +1,142 @@
+import os
+import sys
+
+import numpy as np
+
+from thirlo import measure, rawfile
+
+RING1 = [f"v(n1{i})" for i in range(measure.STAGES)]
+WORDS = [f"v(ph1_{k})" for k in range(measure.LEVELS)]
+
+# the detector decides on the buffers' outputs, not on the nodes at vdd/2, so a sampled level
+# may lie this far past the ring's own boundary
+LEVEL_TOLERANCE = 0.25
+
+
+class FirstStageError(Exception):
+    pass
+
+
+def decode(word):
+    """Level of a PH1 word, the later one of two adjacent bits; None for any other pattern."""
+    bits = [k for k in range(measure.LEVELS) if (word >> k) & 1]
+    if len(bits) == 1:
+        return bits[0]
+    if len(bits) == 2:
+        first, second = bits
+        if second == first + 1:
+            return second
+        if (first, second) == (0, measure.LEVELS - 1):
+            return 0
+    return None
+
+
+def word_at(time, nodes, when, threshold):
+    return sum(1 << k for k, node in enumerate(nodes) if np.interp(when, time, node) >= threshold)
+
+
+def check(time, clka, pulse, words, ring, threshold, start, stop):
+    """Sample-by-sample check of the first stage between start and stop.
+
+    At each CLKA edge the PH1 word must decode to the level in which ring 1's own phase lies, and the pulse
+    must start while CLKA is high and end on the rising crossing that the level sets (two levels on from an
+    even level, three from an odd one). Returns the counts and the worst pulse-width error in levels.
+    """
+    axis = np.asarray(time, dtype=float)
+    edges = measure.crossing_times(axis, clka, threshold, 1)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise FirstStageError(f"only {edges.size} CLKA edges between {start:.4g} s and {stop:.4g} s")
+    period = float(np.median(np.diff(edges)))
+
+    inside = (axis >= start - period) & (axis <= stop + period)
+    crossings, phase = measure.ring_crossings(axis[inside], [np.asarray(node)[inside] for node in ring], threshold)
+    if crossings[0] > edges[0] or crossings[-1] < edges[-1]:
+        raise FirstStageError("ring 1's crossings do not span the checked edges")
+
+    rises = measure.crossing_times(axis, pulse, threshold, 1)
+    falls = measure.crossing_times(axis, pulse, threshold, -1)
+    checked = rises[(rises >= edges[0]) & (rises < edges[-1])]
+    clka_at_rise = np.interp(checked, axis, clka)
+    spurious = int(np.count_nonzero(clka_at_rise < threshold))
+
+    bad = 0
+    missing = 0
+    worst = 0.0
+    for edge, following in zip(edges[:-1], edges[1:]):
+        at_edge = float(np.interp(edge, crossings, phase))
+        level = decode(word_at(axis, words, following - 0.02 * period, threshold))
+        if level is None:
+            bad += 1
+            continue
+        boundary = level + measure.LEVELS * np.round((at_edge - 0.5 - level) / measure.LEVELS)
+        if not boundary - LEVEL_TOLERANCE <= at_edge < boundary + 1 + LEVEL_TOLERANCE:
+            bad += 1
+            continue
+
+        started = rises[(rises >= edge) & (rises < following)]
+        if started.size == 0:
+            missing += 1
+            continue
+        ended = falls[(falls > started[0]) & (falls < following)]
+        if ended.size == 0:
+            missing += 1
+            continue
+        end_phase = boundary + 2 + int(boundary) % 2
+        width = np.interp(ended[0], crossings, phase) - np.interp(started[0], crossings, phase)
+        worst = max(worst, abs(width - (end_phase - at_edge)))
+
+    return {
+        "samples": edges.size - 1,
+        "words_bad": bad,
+        "pulses_missing": missing,
+        "pulses_spurious": spurious,
+        "width_error_max": worst,
+    }
+
+
+def read_window(path):
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.startswith("window ")]
+    except OSError as error:
+        raise FirstStageError(f"cannot read {path}: {error}") from error
+    if len(lines) != 1 or len(lines[0]) != 3:
+        raise FirstStageError(f"{path} has no single window line")
+    try:
+        start, stop = float(lines[0][1]), float(lines[0][2])
+    except ValueError as error:
+        raise FirstStageError(f"{path} has a garbled window line") from error
+    if not start < stop:
+        raise FirstStageError(f"{path} window does not increase")
+    return start, stop
+
+
+def vector(waves, name):
+    if name not in waves:
+        raise FirstStageError(f"the raw file has no vector {name}")
+    return waves[name]
+
+
+def analyse(folder, vdd):
+    start, stop = read_window(os.path.join(folder, "run.log"))
+    waves = rawfile.read(os.path.join(folder, "first_stage.raw"))
+    return check(vector(waves, "time"), vector(waves, "v(clka)"), vector(waves, "v(pulse)"),
+                 [vector(waves, name) for name in WORDS], [vector(waves, name) for name in RING1],
+                 vdd / 2, start, stop)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = analyse(folder, float(os.environ["SIGNOFF_VDD"]))
+    except (KeyError, ValueError, FirstStageError, measure.MeasureError, rawfile.RawFileError) as error:
+        print(f"first_stage: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
