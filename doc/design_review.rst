@@ -158,9 +158,9 @@ Second review
      - high
      - Ring 1 advances 7 levels at zero input and corners move this by about 1.4 levels, about 60% of full scale. A
        bench that fits G1 and an offset absorbs that error.
-     - The logic measures the mean of d1 over 32 samples after reset, with the input held at zero, and subtracts it
-       from CODE. The channel bench takes G1 from ring 1's own frequency at the two DC levels as a slope alone and
-       removes no offset.
+     - The logic takes a triangular mean of the cancelled output over 15 samples after reset, with the input held
+       at zero, and subtracts it from CODE. The channel bench takes G1 from ring 1's own frequency at the two DC
+       levels as a slope alone and removes no offset.
      - channel bench (dc_error_pct at every corner), pending while the transient stops early
        (thirlo:spec:dc_output)
    * - R2

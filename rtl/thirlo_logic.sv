@@ -7,8 +7,10 @@ module thirlo_logic #(
     parameter int GAIN_DITHER = 2048,     // g_d, ring-2 levels, q10
     parameter int ADVANCE_RING2 = 3584,   // a2, ring-2 levels, q10
     parameter logic [14:0] SEED = 15'h2b47,
-    parameter int SKIP = 8,
-    parameter int OFFSET_LENGTH = 32
+    // y(n) needs e1(n - 1), whose smoothed a1 reaches back to d1(n - 3); d1(1) compares the first level
+    // with the reset value, so y is valid from sample 5, which output_next holds before falling edge 8
+    parameter int SKIP = 7,
+    parameter int OFFSET_HALF = 8         // triangular window of 2 OFFSET_HALF - 1 samples, a power of two
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -21,9 +23,18 @@ module thirlo_logic #(
 
     localparam int FRACTION = 10;
     localparam int INVERSE_FRACTION = 20;
+    localparam int OFFSET_SHIFT = 2 * $clog2(OFFSET_HALF);
+    localparam int OFFSET_WIDTH = 18 + OFFSET_SHIFT;
+    localparam int COUNT_READY = SKIP + 2 * OFFSET_HALF - 1;
+    localparam int COUNT_WIDTH = $clog2(COUNT_READY + 1);
+    localparam int WEIGHT_WIDTH = $clog2(OFFSET_HALF) + 1;
+    localparam logic signed [OFFSET_WIDTH:0] OFFSET_ROUNDING = 1 << (OFFSET_SHIFT - 1);
     localparam longint GAIN_INVERSE_RESET =
         ((64'd1 << (INVERSE_FRACTION + 2 * FRACTION)) + (RHO * GAIN_DITHER) / 2)
         / (RHO * GAIN_DITHER);
+
+    if (OFFSET_HALF < 2 || (OFFSET_HALF & (OFFSET_HALF - 1)) != 0)
+        $error("OFFSET_HALF must be a power of two");
 
     // one-hot level; two adjacent bits give the later level
     // returns {valid, index}
@@ -88,9 +99,8 @@ module thirlo_logic #(
     logic signed [15:0] error_estimate;
 
     // offset
-    logic [7:0]         sample_count;
-    logic [9:0]         advance1_sum;
-    logic               offset_ready;
+    logic [COUNT_WIDTH-1:0]         sample_count;
+    logic signed [OFFSET_WIDTH-1:0] offset_sum;
 
     // dither
     logic [14:0] lfsr;
@@ -123,7 +133,12 @@ module thirlo_logic #(
     logic signed [63:0] scaled;
     logic signed [15:0] error_next;
     logic signed [17:0] output_next;
-    logic signed [17:0] code_next;
+    logic               offset_ready;
+    logic               offset_window;
+    logic [COUNT_WIDTH-1:0]  window_index;
+    logic [WEIGHT_WIDTH-1:0] offset_weight;
+    logic signed [17:0] offset;
+    logic signed [18:0] code_next;
 
     always_comb begin
         advance1_smoothed = 6'(advance1) + 6'(advance1_delay1)
@@ -143,7 +158,19 @@ module thirlo_logic #(
 
         output_next = $signed({4'd0, advance1_delay1, 10'd0}) + 18'(error_next)
                     - 18'(error_estimate);
-        code_next = output_next - $signed({1'b0, advance1_sum, 5'd0});
+
+        // weights 1, 2, .. OFFSET_HALF, .. 2, 1 sum to OFFSET_HALF squared. The window holds samples
+        // SKIP - 2 to SKIP + 2 OFFSET_HALF - 4, and CODE starts with the next one after falling edge
+        // SKIP + 2 OFFSET_HALF
+        offset_ready = sample_count == COUNT_WIDTH'(COUNT_READY);
+        offset_window = sample_count >= COUNT_WIDTH'(SKIP) && !offset_ready;
+        window_index = sample_count - COUNT_WIDTH'(SKIP);
+        if (window_index < COUNT_WIDTH'(OFFSET_HALF))
+            offset_weight = WEIGHT_WIDTH'(window_index + 1'b1);
+        else
+            offset_weight = WEIGHT_WIDTH'(COUNT_WIDTH'(2 * OFFSET_HALF - 1) - window_index);
+        offset = 18'((OFFSET_ROUNDING + offset_sum) >>> OFFSET_SHIFT);
+        code_next = 19'(output_next) - 19'(offset);
     end
 
     always_ff @(negedge clk or negedge rst_n) begin
@@ -164,8 +191,7 @@ module thirlo_logic #(
             dither_history <= '0;
             error_estimate <= '0;
             sample_count <= '0;
-            advance1_sum <= '0;
-            offset_ready <= 1'b0;
+            offset_sum <= '0;
             lfsr <= SEED;
             dither <= 1'b0;
             code <= '0;
@@ -194,18 +220,16 @@ module thirlo_logic #(
 
             error_estimate <= error_next;
 
-            if (sample_count != 8'(SKIP + OFFSET_LENGTH))
-                sample_count <= sample_count + 8'd1;
-            if (sample_count >= 8'(SKIP) && sample_count < 8'(SKIP + OFFSET_LENGTH))
-                advance1_sum <= advance1_sum + 10'(advance1);
-            if (sample_count == 8'(SKIP + OFFSET_LENGTH))
-                offset_ready <= 1'b1;
+            if (!offset_ready)
+                sample_count <= sample_count + 1'b1;
+            if (offset_window)
+                offset_sum <= offset_sum + output_next * $signed({1'b0, offset_weight});
 
             if (!offset_ready)
                 code <= '0;
-            else if (code_next > 18'sd32767)
+            else if (code_next > 19'sd32767)
                 code <= 16'sd32767;
-            else if (code_next < -18'sd32768)
+            else if (code_next < -19'sd32768)
                 code <= -16'sd32768;
             else
                 code <= 16'(code_next);

@@ -12,6 +12,10 @@ module logic_unit_tb;
     localparam int TRANSFORM = 2048;
     localparam int FIRST = 200;
     localparam real PI = 3.14159265358979;
+    localparam int HALF = 8;
+    localparam int WINDOW_FIRST = 5;
+    localparam int READY_EDGE = 23;
+    localparam int RELEASE = 3;
 
     logic               clk = 1'b0;
     logic               rst_n = 1'b0;
@@ -149,7 +153,7 @@ module logic_unit_tb;
         int  level, previous, count;
         logic dither_retimed;
         logic [13:0] word;
-        real band_ncf, band_first, mean_error;
+        real band_ncf, band_first, mean_error, offset_error, offset_bound;
 
         do_reset();
         phase1 = 3.3;
@@ -184,13 +188,13 @@ module logic_unit_tb;
             advance2 = ADVANCE_RING2 + RHO * GAIN_DITHER / rate * width + GAIN_DITHER * dither_retimed;
             phase2 += advance2;
 
-            // code read here belongs to the sample LATENCY edges earlier
-            #1 code_level[n] = code / 1024.0;
+            // code read here belongs to the sample LATENCY edges earlier; the offset is added back
+            #1 code_level[n] = (code + dut.offset) / 1024.0;
         end
 
         // in-band error power, hann window, band edge at fs/64 as at OSR 32
         for (int n = 0; n < TRANSFORM; n++) begin
-            error_ncf[n] = code_level[n + FIRST + LATENCY] - (advance1_true[n + FIRST] - 7.0);
+            error_ncf[n] = code_level[n + FIRST + LATENCY] - advance1_true[n + FIRST];
             error_first[n] = level_true[n + FIRST] - level_true[n + FIRST - 1]
                            - advance1_true[n + FIRST];
         end
@@ -233,11 +237,99 @@ module logic_unit_tb;
             failures++;
             $display("FAIL ncf mean error %g levels", mean_error);
         end
+
+        // ring 2's quantization q enters the window's sum as q(a) - 2 q(b) + q(c) times a1 / (rho g_d),
+        // so the offset is within 2 a1 / (rho g_d) / HALF squared of a1
+        offset_error = dut.offset / 1024.0 - 7.0;
+        offset_bound = 2.0 * 7.0 / (RHO * GAIN_DITHER) / (HALF * HALF);
+        $display("offset error = %g levels, bound %g", offset_error, offset_bound);
+        if (!(offset_error < offset_bound && offset_error > -offset_bound)) begin
+            failures++;
+            $display("FAIL offset error %g levels", offset_error);
+        end
+    endtask
+
+    // ring 1 advances 7 levels a sample and ring 2 pulse_advance levels plus the dither. The pulse steps
+    // twice inside the window, so the offset depends on where each step falls.
+    function automatic int pulse_advance(input int sample);
+        if (sample < 7)
+            return 5;
+        else if (sample < 14)
+            return 4;
+        else
+            return 6;
+    endfunction
+
+    function automatic int triangle(input int index);
+        return index < HALF ? index + 1 : 2 * HALF - 1 - index;
+    endfunction
+
+    task automatic offset_known_answer();
+        localparam int EDGES = READY_EDGE + 8;
+        real phase1, phase2, offset_expected, output_expected, expected, error;
+        real estimate [EDGES + 1];
+        int  code_after [EDGES + 1];
+        int  ready_after [EDGES + 1];
+        int  sample, edges;
+        logic dither_retimed;
+
+        rst_n = 1'b0;
+        phase1 = 2.5;
+        phase2 = 0.5;
+        for (int n = 0; n <= RELEASE + EDGES; n++) begin
+            @(posedge clk);
+            // falling edge e after reset samples the words put out at rising edge RELEASE + e - 1
+            edges = n - RELEASE;
+            if (edges >= 0) begin
+                code_after[edges] = code;
+                ready_after[edges] = dut.offset_ready;
+            end
+            if (n == RELEASE)
+                rst_n <= #(PERIOD / 4) 1'b1;
+            dither_retimed = dither;
+            sample = n - RELEASE + 1;
+            ph1 <= #3 14'(1) << modulo14($floor(phase1));
+            ph2 <= #3 buffer_word(modulo14($floor(phase2)));
+            if (sample >= 1 && sample <= EDGES)
+                estimate[sample] = (modulo14($floor(phase1)) % 2 ? 3.0 : 2.0)
+                                 - (pulse_advance(sample) - ADVANCE_RING2) * 7.0 / (RHO * GAIN_DITHER);
+            phase1 += 7.0;
+            // this step ends in the word of sample + 1, and e1 of sample takes it
+            phase2 += pulse_advance(sample) + GAIN_DITHER * dither_retimed;
+        end
+
+        offset_expected = 0.0;
+        for (int j = 0; j < 2 * HALF - 1; j++)
+            offset_expected += triangle(j) * (7.0 + estimate[WINDOW_FIRST + j] - estimate[WINDOW_FIRST + j - 1]);
+        offset_expected /= HALF * HALF;
+        error = dut.offset - 1024.0 * offset_expected;
+        $display("offset = %0d, expected %.2f", dut.offset, 1024.0 * offset_expected);
+        if (!(error < 1.0 && error > -1.0)) begin
+            failures++;
+            $display("FAIL offset %0d, expected %.2f", dut.offset, 1024.0 * offset_expected);
+        end
+
+        for (int e = 0; e <= EDGES; e++) begin
+            check($sformatf("offset ready after edge %0d", e), ready_after[e], e >= READY_EDGE - 1);
+            if (e < READY_EDGE) begin
+                check($sformatf("code after edge %0d", e), code_after[e], 0);
+            end else begin
+                // falling edge e registers CODE of sample e - 3
+                output_expected = 7.0 + estimate[e - 3] - estimate[e - 4];
+                expected = 1024.0 * (output_expected - offset_expected);
+                error = code_after[e] - expected;
+                if (!(error < 1.0 && error > -1.0)) begin
+                    failures++;
+                    $display("FAIL code after edge %0d: got %0d expected %.2f", e, code_after[e], expected);
+                end
+            end
+        end
     endtask
 
     initial begin
         directed();
         lfsr_period();
+        offset_known_answer();
         noise_cancellation();
         $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", unknowns);

@@ -86,14 +86,19 @@ def test_replay(tmp_path):
     estimate = np.where(level % 2 == 1, 3.0, 2.0) - (0.5 - 2.0 * dither[settled])
     assert np.allclose(log["error_estimate"][settled], estimate, atol=1e-3)
 
+    # logged sample n is sample n - 1 after reset here: the offset window holds 6 to 20, CODE starts at 21
     code = log["code"]
     ready = np.nonzero(code != 0)[0]
     assert ready.size > 10
     first = ready[0]
-    assert 40 <= sample[first] <= 48
+    assert sample[first] == 21
     assert np.all(code[:first] == 0)
-    difference = np.round(1024 * np.diff(log["error_estimate"])).astype(int)
-    assert np.array_equal(code[first:], difference[first - 1:])
+    estimate = np.round(1024 * log["error_estimate"]).astype(int)
+    cancelled = 1024 * log["advance1"][1:] + np.diff(estimate)
+    weights = np.concatenate((np.arange(1, 9), np.arange(7, 0, -1)))
+    offset = (int(np.dot(weights, cancelled[5:20])) + 32) >> 6
+    assert offset != 5 * 1024
+    assert np.array_equal(code[first:], cancelled[first - 1:] - offset)
 
 
 def test_replay_refuses_bad_stimulus(tmp_path):
