@@ -6,7 +6,7 @@ channel: thirlo with the logic's dither, supply ramp, zero-input calibration, tw
 .param fullscale={1u*(1+3*fast)}
 .param tramp=1u
 .param treset=10.2u
-.param tlevel1={treset+44*ts}
+.param tlevel1={treset+20*ts}
 .param tlevel2={tlevel1+16*ts}
 .param ttone={tlevel2+16*ts}
 .param tstop={ttone+70*ts}

@@ -11,7 +11,7 @@ REPLAY = os.path.join(ROOT, "build", "logic", "replay.vvp")
 # the channel bench's clock and reset, as its deck sets them
 CLOCK_START = 2e-6
 RESET = 10.2e-6
-SAMPLES_AFTER_RESET = 44 + 16 + 16 + 70
+SAMPLES_AFTER_RESET = 20 + 16 + 16 + 70
 EDGE = 0.5e-9
 
 

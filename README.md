@@ -40,7 +40,7 @@ kit's sg13_lv devices and cap_cmim, and the logic is synthesisable SystemVerilog
 | IREF | analog | 1 uA reference drawn out of the pin |
 | CLK | in | 1 MHz (slow mode) or 4 MHz (fast mode) |
 | FAST | in | high selects the fast mode; change it only with RST_N low |
-| RST_N | in | logic reset; hold it low for at least the start-up time, and hold IIN at zero for 40 samples after it rises |
+| RST_N | in | logic reset; hold it low for at least the start-up time, and hold IIN at zero for 20 samples after it rises; CODE stays 0 until the 23rd falling clock edge after it |
 | CODE[15:0] | out | signed output in ring-1 levels with 10 fractional bits, offset removed |
 | OVR | out | high while d1 leaves 2 to 12 or a PH1 word has no bit set |
 | VDD, VSS | supply | 1.08 to 1.32 V |
