@@ -94,6 +94,48 @@ def test_ring_phase_rejects_missing_node_and_range():
         measure.ring_phase(time, flat, [2e-6], VDD / 2)
 
 
+# interval widths
+
+def ring_crossing_times(widths, period=2e-6, periods=6, start=0.3e-6):
+    boundaries = np.concatenate(([0.0], np.cumsum(widths)[:-1])) / np.sum(widths)
+    return start + period * (np.arange(periods)[:, None] + boundaries).ravel()
+
+
+def test_interval_widths_known_answer_in_both_orders():
+    widths = np.ones(measure.LEVELS)
+    widths[2] = 1.6
+    widths[9] = 0.4
+    for order in (widths, widths[::-1]):
+        times = ring_crossing_times(order)
+        times = np.append(times, times[0] + 6 * 2e-6)
+        assert measure.interval_widths(times) == pytest.approx(order, abs=1e-9)
+
+
+def test_interval_widths_follow_the_first_crossing():
+    widths = np.ones(measure.LEVELS)
+    widths[2] = 1.6
+    widths[9] = 0.4
+    times = ring_crossing_times(widths, periods=7)[3:3 + 5 * measure.LEVELS + 1]
+    assert measure.interval_widths(times) == pytest.approx(np.roll(widths, -3), abs=1e-9)
+
+
+def test_interval_widths_reject_partial_periods_and_bad_times():
+    times = ring_crossing_times(np.ones(measure.LEVELS), periods=3)
+    with pytest.raises(MeasureError):
+        measure.interval_widths(times)
+    with pytest.raises(MeasureError):
+        measure.interval_widths(times[:measure.LEVELS])
+    whole = times[:2 * measure.LEVELS + 1]
+    with pytest.raises(MeasureError):
+        measure.interval_widths(np.delete(whole, 5))
+    broken = whole.copy()
+    broken[7] = np.nan
+    with pytest.raises(MeasureError):
+        measure.interval_widths(broken)
+    with pytest.raises(MeasureError):
+        measure.interval_widths(whole[::-1])
+
+
 # triangular mean
 
 def test_triangular_weights_shape():
@@ -241,6 +283,19 @@ def test_start_time_rejects_unsettled_and_short():
         measure.start_time(settling_edges(1e-6)[:5], settling_edges(1e-6), 0.0)
     with pytest.raises(MeasureError):
         measure.start_time(settling_edges(1e-6), settling_edges(1e-6), 1.0)
+
+
+def test_start_time_over_ring_crossings():
+    ring1 = 0.3e-6 + np.arange(400) * 1e-6 / measure.LEVELS
+    ring2 = settling_edges(12e-6, period=0.25e-6, count=400)
+    start = measure.start_time(ring1, ring2, 0.0, spans=(measure.LEVELS, 4 * measure.LEVELS))
+    # a window of 56 edges is 14 us settled and one third of its slow stretch longer, so the first
+    # window within 5% starts less than 2.1 us before the change, on a 0.375 us edge
+    assert 12e-6 - 2.1e-6 <= start <= 12e-6 - 2.1e-6 + 0.375e-6
+    with pytest.raises(MeasureError):
+        measure.start_time(ring1, ring2[:100], 0.0, spans=(measure.LEVELS, 4 * measure.LEVELS))
+    with pytest.raises(MeasureError):
+        measure.start_time(ring1, ring2, 0.0, spans=(measure.LEVELS, 2.5))
 
 
 # power

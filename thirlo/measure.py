@@ -55,8 +55,12 @@ def crossing_times(time, wave, level, direction):
     return axis[index] + fraction * (axis[index + 1] - axis[index])
 
 
-def ring_crossings(time, nodes, threshold):
-    """Boundary times of a seven-stage ring and their continuous level numbers."""
+def ring_crossings(time, nodes, threshold, tail=False):
+    """Boundary times of a seven-stage ring and their continuous level numbers.
+
+    Every crossing must be in ring order, or with tail set, the crossings after the last
+    one out of order are returned, so a disordered start-up is left out.
+    """
     stages = np.asarray(nodes, dtype=float)
     if stages.ndim != 2 or stages.shape[0] != STAGES:
         raise MeasureError("nodes must be seven waveforms")
@@ -69,27 +73,45 @@ def ring_crossings(time, nodes, threshold):
             events.append((t, rising))
         for t in crossing_times(time, stages[i], threshold, -1):
             events.append((t, falling))
-    if len(events) < 2 * LEVELS:
-        raise MeasureError(f"ring shows {len(events)} crossings, needs a full period")
-
     events.sort()
     times = np.array([event[0] for event in events])
     kinds = np.array([event[1] for event in events])
     steps = np.mod(np.diff(kinds), LEVELS)
-    if np.any(steps != 1):
-        bad = int(np.argmax(steps != 1))
-        raise MeasureError(f"ring crossings out of order near {times[bad]:.4g} s")
+    bad = np.nonzero(steps != 1)[0]
+    if bad.size and not tail:
+        raise MeasureError(f"ring crossings out of order near {times[bad[0]]:.4g} s")
+    if bad.size:
+        first = bad[-1] + 1
+        times, kinds, steps = times[first:], kinds[first:], steps[first:]
+    if times.size < 2 * LEVELS:
+        raise MeasureError(f"ring shows {times.size} ordered crossings, needs two periods")
     phase = kinds[0] + np.concatenate(([0], np.cumsum(steps)))
     return times, phase.astype(float)
 
 
 def ring_phase(time, nodes, at_times, threshold):
-    """Continuous ring phase in levels at the given times, from all seven nodes."""
-    times, phase = ring_crossings(time, nodes, threshold)
+    """Continuous ring phase in levels at the given times, from the ordered crossings of all seven nodes."""
+    times, phase = ring_crossings(time, nodes, threshold, tail=True)
     when = _series(at_times, "at_times", minimum=1)
-    if when.min() < times[0] or when.max() > times[-1]:
-        raise MeasureError("a requested time lies outside the ring's crossings")
+    if when.min() < times[0]:
+        raise MeasureError(f"a requested time lies before the ring's ordered crossings start at {times[0]:.4g} s")
+    if when.max() > times[-1]:
+        raise MeasureError(f"a requested time lies after the ring's last crossing at {times[-1]:.4g} s")
     return np.interp(when, times, phase)
+
+
+def interval_widths(times):
+    """Width of each window c (crossing c to c + 1) in levels, averaged over whole periods.
+
+    times are the crossings of whole periods in ring order, LEVELS * periods + 1 of them,
+    and window 0 starts at the first.
+    """
+    crossings = _time_axis(times, "crossing times")
+    periods, rest = divmod(crossings.size - 1, LEVELS)
+    if periods < 1 or rest:
+        raise MeasureError(f"interval widths need {LEVELS} crossings a whole period and one more, not {crossings.size}")
+    gaps = np.diff(crossings).reshape(periods, LEVELS)
+    return gaps.sum(axis=0) / (crossings[-1] - crossings[0]) * LEVELS
 
 
 def triangular_weights(length):
@@ -164,18 +186,21 @@ def tone_error_pct(code, iin, g1, full_scale, latency, length):
     return float(np.sqrt(np.mean((filtered_code - filtered_input) ** 2)) / scale * 100.0)
 
 
-def _settle_time(edges, after, tolerance, name):
+def _settle_time(edges, after, tolerance, name, span):
     times = _time_axis(edges, name)
-    if times.size < 9:
+    if int(span) != span or span < 1:
+        raise MeasureError(f"{name} span must be a whole number of edges")
+    span = int(span)
+    if times.size < max(9, 2 * span + 1):
         raise MeasureError(f"{name} has too few edges to judge settling")
-    periods = np.diff(times)
+    periods = times[span:] - times[:-span]
     settled = np.median(periods[-max(4, periods.size // 4):])
     outside = np.abs(periods / settled - 1.0) > tolerance
     if outside[-1]:
         raise MeasureError(f"{name} has not settled by its last period")
-    late = times[1:] > after
+    late = times[span:] > after
     if not np.any(late):
-        raise MeasureError(f"{name} has no edge after {after:.4g} s")
+        raise MeasureError(f"{name} has no period that ends after {after:.4g} s")
     bad = np.nonzero(outside & late)[0]
     if bad.size == 0:
         first = int(np.argmax(late))
@@ -183,11 +208,16 @@ def _settle_time(edges, after, tolerance, name):
     return float(times[bad[-1] + 1])
 
 
-def start_time(ring1_edges, ring2_edges, after, tolerance=0.05):
+def start_time(ring1_edges, ring2_edges, after, tolerance=0.05, spans=(1, 1)):
     """First time after `after` from which both rings' periods stay within
-    tolerance of their settled values; edges are one node's rising crossings."""
-    return max(_settle_time(ring1_edges, after, tolerance, "ring 1 edges"),
-               _settle_time(ring2_edges, after, tolerance, "ring 2 edges"))
+    tolerance of their settled values.
+
+    Edges are one ring's crossing times in order, and a period of ring k is judged over
+    spans[k] of them (1 for one node's rising crossings, LEVELS for all seven nodes').
+    Each period counts from its first edge.
+    """
+    return max(_settle_time(ring1_edges, after, tolerance, "ring 1 edges", spans[0]),
+               _settle_time(ring2_edges, after, tolerance, "ring 2 edges", spans[1]))
 
 
 def mean_power(time, current, vdd, start, stop):
