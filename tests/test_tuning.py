@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from thirlo import tuning
+from thirlo import measure, tuning
 
 CLOCK = 1e6
 FULL = 1e-6
@@ -93,7 +93,8 @@ def test_interval_widths_in_both_orders():
         period = 2e-6
         time = np.arange(0, 30 * period, period / 400)
         times = tuning.ordered_crossings(time, ring_waves(time, period, order), SUPPLY / 2)
-        measured = tuning.interval_widths(times)
+        whole = (times.size - 1) // tuning.LEVELS * tuning.LEVELS + 1
+        measured = measure.interval_widths(times[:whole])
         assert measured == pytest.approx(order, abs=0.01)
         assert measured.sum() == pytest.approx(tuning.LEVELS, abs=1e-6)
 

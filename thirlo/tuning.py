@@ -4,8 +4,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-NODES = 7
-LEVELS = 2 * NODES
+from thirlo.measure import LEVELS, STAGES, MeasureError, interval_widths, ring_crossings
+
+NODES = STAGES
 SEGMENTS = 9
 MINIMUM_PERIODS = 20
 SETTLE_CLOCKS = 3
@@ -54,32 +55,15 @@ def read_nodes(path):
     return data[:, 0], data[:, 1:NODES + 1], data[:, NODES + 1]
 
 
-def crossings(time, wave, threshold):
-    """Rising and falling crossing times, linearly interpolated."""
-    above = wave > threshold
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    fraction = (threshold - wave[index]) / (wave[index + 1] - wave[index])
-    times = time[index] + fraction * (time[index + 1] - time[index])
-    return times[above[index + 1]], times[~above[index + 1]]
-
-
 def ordered_crossings(time, nodes, threshold):
-    """Crossings in ring order, starting at a rising N0; c even rises, c odd falls."""
-    events = []
-    for node in range(NODES):
-        rising, falling = crossings(time, nodes[:, node], threshold)
-        events += [(t, node, 1) for t in rising] + [(t, node, 0) for t in falling]
-    events.sort()
-    start = next((k for k, event in enumerate(events) if event[1] == 0 and event[2] == 1), None)
-    if start is None:
-        raise TuningError("ring 1 does not oscillate in a segment")
-    events = events[start:]
-    whole = len(events) // LEVELS * LEVELS
-    events = events[:whole]
-    for k, (_, node, rising) in enumerate(events):
-        if node != k % NODES or rising != (k % 2 == 0):
-            raise TuningError(f"crossing {k} is node {node} {'rising' if rising else 'falling'}, out of ring order")
-    return np.array([event[0] for event in events])
+    """Crossings in ring order over whole periods, starting at a rising N0; c even rises, c odd falls."""
+    try:
+        times, phase = ring_crossings(time, nodes.T, threshold)
+    except MeasureError as error:
+        raise TuningError(f"ring 1: {error}") from error
+    first = int(np.argmax(np.mod(phase, LEVELS) == 0))
+    whole = (times.size - first) // LEVELS * LEVELS
+    return times[first:first + whole]
 
 
 def segment_crossings(time, nodes, mark, setup):
@@ -92,7 +76,10 @@ def segment_crossings(time, nodes, mark, setup):
         keep = inside[time[inside] >= start]
         if keep.size < 2:
             raise TuningError(f"segment {segment} is too short")
-        times = ordered_crossings(time[keep], nodes[keep], setup.supply / 2)
+        try:
+            times = ordered_crossings(time[keep], nodes[keep], setup.supply / 2)
+        except TuningError as error:
+            raise TuningError(f"segment {segment}: {error}") from error
         if len(times) < LEVELS * MINIMUM_PERIODS + 1:
             raise TuningError(f"segment {segment} holds {len(times) // LEVELS} periods, fewer than {MINIMUM_PERIODS}")
         result.append(times)
@@ -104,14 +91,6 @@ def advance(times, clock_rate):
     starts = times[::LEVELS]
     period = (starts[-1] - starts[0]) / (len(starts) - 1)
     return LEVELS / (period * clock_rate)
-
-
-def interval_widths(times):
-    """Width of each window c (crossing c to c+1) in levels, averaged over whole periods."""
-    periods = (len(times) - 1) // LEVELS
-    span = times[periods * LEVELS] - times[0]
-    gaps = np.diff(times[:periods * LEVELS + 1]).reshape(periods, LEVELS)
-    return gaps.sum(axis=0) / span * LEVELS
 
 
 def linearity(inputs, advances):
@@ -150,7 +129,12 @@ def measure(folder):
         "eps": curvature(relative, advances),
         "advance_zero": advances[SEGMENTS // 2],
     }
-    widths = interval_widths(per_segment[SEGMENTS // 2])
+    middle = per_segment[SEGMENTS // 2]
+    periods = (middle.size - 1) // LEVELS
+    try:
+        widths = interval_widths(middle[:periods * LEVELS + 1])
+    except MeasureError as error:
+        raise TuningError(f"segment {SEGMENTS // 2}: {error}") from error
     for c, width in enumerate(widths):
         figures[f"width_{c}"] = width
     figures["width_spread"] = float(widths.max() - widths.min())
