@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from thirlo import channel, rawfile
+from thirlo import channel, measure, rawfile
+
+VDD = 1.2
 
 
 def write_raw(path, names, table, points=None):
@@ -86,3 +88,98 @@ def test_analyse_missing_run_fails(tmp_path):
     (tmp_path / "run.log").write_text("schedule 1e-5 5.4e-5 7e-5 8.6e-5 1.56e-4\n")
     with pytest.raises(rawfile.RawFileError):
         channel.analyse(str(tmp_path), 1.2, 0)
+
+
+# start-up
+
+def ring_nodes(phase):
+    """Seven nodes crossing half supply at whole levels of phase, in ring order."""
+    nodes = []
+    for i in range(measure.STAGES):
+        rising = i if i % 2 == 0 else i + measure.STAGES
+        position = np.mod(phase - rising + 3.5, measure.LEVELS)
+        nodes.append(VDD * np.clip(np.minimum(position, measure.LEVELS - position) - 3.0, 0.0, 1.0))
+    return np.array(nodes)
+
+
+def disordered(time, start, nodes, seed):
+    """Nodes that toggle at unrelated rates until start, then the given clean ring."""
+    rng = np.random.default_rng(seed)
+    early = [VDD * np.clip(0.5 + 2 * np.sin(2 * np.pi * rng.uniform(1e6, 4e6) * time + rng.uniform(0, 6)), 0, 1)
+             for _ in range(measure.STAGES)]
+    return np.where(time < start, np.array(early), nodes)
+
+
+def start_up_record(ring1_start, ring2_start):
+    """Ring 1 at 500 kHz, and ring 2 at 3 levels a sample with 2.5 more in the first tenth of each."""
+    time = np.arange(0.0, 40e-6, 2e-9)
+    supply = VDD * np.clip(time / 1e-6, 0.0, 1.0)
+    phase1 = 0.5 + measure.LEVELS * 0.5e6 * (time - ring1_start)
+    samples = (time - 0.5e-6) / 1e-6
+    pulses = np.floor(samples) + np.clip((samples - np.floor(samples)) / 0.1, 0.0, 1.0)
+    phase2 = 3.0 * samples + 2.5 * pulses
+    phase2 += 0.5 - np.interp(ring2_start, time, phase2)
+    ring1 = disordered(time, ring1_start, ring_nodes(phase1), 1)
+    ring2 = disordered(time, ring2_start, ring_nodes(phase2), 2)
+    return time, supply, ring1, ring2
+
+
+def test_ring_phase_skips_disordered_start_up():
+    time, _, ring1, _ = start_up_record(3e-6, 5e-6)
+    when = np.array([4e-6, 9.3e-6, 35e-6])
+    phase = measure.ring_phase(time, ring1, when, VDD / 2)
+    expected = 0.5 + measure.LEVELS * 0.5e6 * (when - 3e-6)
+    assert np.diff(phase) == pytest.approx(np.diff(expected), abs=1e-6)
+    assert np.mod(phase, measure.LEVELS) == pytest.approx(np.mod(expected, measure.LEVELS), abs=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.ring_crossings(time, ring1, VDD / 2)
+    for outside in (2.8e-6, 40e-6):
+        with pytest.raises(measure.MeasureError):
+            measure.ring_phase(time, ring1, [10e-6, outside], VDD / 2)
+
+
+@pytest.mark.parametrize("ring1_start, ring2_start", [(3e-6, 6e-6), (6e-6, 3e-6)])
+def test_start_up_known_answer(ring1_start, ring2_start):
+    time, supply, ring1, ring2 = start_up_record(ring1_start, ring2_start)
+    start = channel.start_up(time, ring1, ring2, supply, VDD, 40e-6)
+    # the later ring's ordered crossings begin with its clean ring's first, half a level after the switch
+    first_crossing = 0.5 / (measure.LEVELS * 0.5e6) if ring1_start > ring2_start else 0.5 / 3e6
+    assert start == pytest.approx(6e-6 + first_crossing - 0.9e-6, abs=5e-9)
+
+
+def slowing_ring1(time, slow_from):
+    """Ring 1 at 500 kHz from 3 us and at 300 kHz from slow_from, its phase continuous."""
+    fast = np.minimum(time, slow_from) - 3e-6
+    slow = np.maximum(time - slow_from, 0.0)
+    return disordered(time, 3e-6, ring_nodes(0.5 + measure.LEVELS * (0.5e6 * fast + 0.3e6 * slow)), 1)
+
+
+def test_start_up_waits_for_settled_frequency():
+    time, supply, _, ring2 = start_up_record(3e-6, 6e-6)
+    start = channel.start_up(time, slowing_ring1(time, 30e-6), ring2, supply, VDD, 40e-6)
+    # the first period within 5% of 3.33 us is the first to start less than 0.25 us before the change,
+    # and crossings come every 1/7 us before it
+    assert 30e-6 - 0.25e-6 - 0.9e-6 <= start <= 30e-6 - 0.25e-6 + 1e-6 / 7 - 0.9e-6
+
+
+def test_start_up_judges_ring2_over_whole_samples():
+    time, supply, ring1, ring2 = start_up_record(3e-6, 6e-6)
+    crossings1, _ = measure.ring_crossings(time, ring1, VDD / 2, tail=True)
+    crossings2, _ = measure.ring_crossings(time, ring2, VDD / 2, tail=True)
+    periods = crossings2[measure.LEVELS:] - crossings2[:-measure.LEVELS]
+    assert np.max(np.abs(periods / np.median(periods) - 1)) > 0.1
+    assert channel.start_up(time, ring1, ring2, supply, VDD, 40e-6) < 5.3e-6
+    with pytest.raises(measure.MeasureError):
+        measure.start_time(crossings1, crossings2, 0.9e-6, spans=(measure.LEVELS, measure.LEVELS))
+
+
+def test_start_up_rejects_bad_records():
+    time, supply, ring1, ring2 = start_up_record(3e-6, 6e-6)
+    with pytest.raises(channel.ChannelError):
+        channel.start_up(time, ring1, ring2, 0.8 * supply, VDD, 40e-6)
+    with pytest.raises(measure.MeasureError):
+        channel.start_up(time, ring1, ring2[::-1], supply, VDD, 40e-6)
+    with pytest.raises(measure.MeasureError):
+        channel.start_up(time, ring1, ring2, supply, VDD, 20e-6)
+    with pytest.raises(measure.MeasureError):
+        channel.start_up(time, slowing_ring1(time, 38.5e-6), ring2, supply, VDD, 40e-6)

@@ -11,6 +11,7 @@ WINDOW = 21
 SETTLE = 3
 GAIN_FLOOR = 2.0
 RESIDUE_TOLERANCE = 0.15
+RING2_PERIODS = 4
 
 
 class ChannelError(Exception):
@@ -65,6 +66,23 @@ def hot_words(words):
         elif count != 1:
             bad += 1
     return empty, bad
+
+
+def start_up(time, ring1, ring2, supply, vdd, until):
+    """Time from the supply at 90% until both rings' periods stay within 5% of their settled
+    values, judged on the ordered crossings of all seven nodes before `until`."""
+    time = np.asarray(time, dtype=float)
+    threshold = vdd / 2
+    supply_up = measure.crossing_times(time, supply, 0.9 * vdd, 1)
+    if supply_up.size == 0:
+        raise ChannelError("the supply never reaches 90%")
+    before = time < until
+    crossings1, _ = measure.ring_crossings(time[before], np.asarray(ring1)[:, before], threshold, tail=True)
+    crossings2, _ = measure.ring_crossings(time[before], np.asarray(ring2)[:, before], threshold, tail=True)
+    # ring 2's pulse and dither change its speed every sample by design, so its period is
+    # averaged over four whole periods, which span five samples or more at any advance
+    spans = (measure.LEVELS, RING2_PERIODS * measure.LEVELS)
+    return measure.start_time(crossings1, crossings2, supply_up[0], spans=spans) - supply_up[0]
 
 
 def analyse(folder, vdd, fast):
@@ -135,16 +153,8 @@ def analyse(folder, vdd, fast):
     drawn = -vector(waves, "i(vsupply)")
     power = measure.mean_power(time, drawn, vdd, schedule["level1"], schedule["stop"])
 
-    # start-up from supply at 90%, before the input moves
-    supply = vector(waves, "v(vdd)")
-    supply_up = measure.crossing_times(time, supply, 0.9 * vdd, 1)
-    if supply_up.size == 0:
-        raise ChannelError("the supply never reaches 90%")
-    before = time < schedule["level1"]
-    rises1 = measure.crossing_times(time[before], ring1[0][before], threshold, 1)
-    rises2 = measure.crossing_times(time[before], ring2[0][before], threshold, 1)
-    # ring 2 is modulated every sample, so its period is judged over four cycles
-    start = measure.start_time(rises1, rises2[::4], supply_up[0]) - supply_up[0]
+    # start-up, before the input moves
+    start = start_up(time, ring1, ring2, vector(waves, "v(vdd)"), vdd, schedule["level1"])
 
     # error path: ring 2's advance against the measured pulse and dither
     after_reset = starts >= schedule["reset"] + 2 * period
