@@ -6,14 +6,14 @@ SIGNED = $(filter-out %.limits.toml,$(CONFIGURATIONS))
 
 all: logic
 
-logic: build/logic/logic_unit_tb.vvp build/logic/replay.vvp build/logic/dither.inc
+logic: build/logic/logic_unit_tb.vvp build/logic/replay.vvp build/logic/channel.inc
 
 build/logic/replay.vvp: $(LOGIC_SOURCES) tb/logged_logic.sv tb/replay.sv
 	mkdir -p build/logic
 	iverilog -g2012 -s replay -o $@ $^
 
-# the channel's dither, launched by the logic itself for the channel's clock and reset
-build/logic/dither.inc: build/logic/replay.vvp thirlo/logic.py
+# the channel's schedule, and the dither that the logic launches on it
+build/logic/channel.inc: build/logic/replay.vvp thirlo/logic.py
 	python3 -m thirlo.logic $@
 
 build/logic/logic_unit_tb.vvp: $(LOGIC_SOURCES) tb/logic_unit_tb.sv

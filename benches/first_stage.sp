@@ -16,7 +16,14 @@ first_stage: bias, ring 1, buffers, detector, errext, sampler and clkbuf over an
 .include $ROOT/cells/errext.spice
 .include $ROOT/cells/sampler.spice
 
+* one supply a block, for the current breakdown
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
+vsupply_ring1 vdd_ring1 0 pwl(0 0 {tramp} {vdd})
+vsupply_buffer vdd_buffer 0 pwl(0 0 {tramp} {vdd})
+vsupply_detector vdd_detector 0 pwl(0 0 {tramp} {vdd})
+vsupply_errext vdd_errext 0 pwl(0 0 {tramp} {vdd})
+vsupply_clock vdd_clock 0 pwl(0 0 {tramp} {vdd})
+vsupply_sampler vdd_sampler 0 pwl(0 0 {tramp} {vdd})
 
 * photodiode, 2 pF and 1 GOhm beside it; a ramp over the whole range moves every level's remainder
 iphoto 0 iin pwl(0 0 {tcount-2*ts} 0 {tcount-ts} {-fullscale} {tstop} {fullscale})
@@ -41,21 +48,21 @@ cdither dither 0 100f
 .include $ROOT/benches/sampling_grid.inc
 
 xbias iref fast iin ring2_in pmatch pcasc vdd 0 bias
-xring1 iin n10 n11 n12 n13 n14 n15 n16 vdd 0 ring1
-xb10 n10 b10 vdd 0 buffer
-xb11 n11 b11 vdd 0 buffer
-xb12 n12 b12 vdd 0 buffer
-xb13 n13 b13 vdd 0 buffer
-xb14 n14 b14 vdd 0 buffer
-xb15 n15 b15 vdd 0 buffer
-xb16 n16 b16 vdd 0 buffer
-xdetector b10 b11 b12 b13 b14 b15 b16 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 vdd 0 detector
+xring1 iin n10 n11 n12 n13 n14 n15 n16 vdd_ring1 0 ring1
+xb10 n10 b10 vdd_buffer 0 buffer
+xb11 n11 b11 vdd_buffer 0 buffer
+xb12 n12 b12 vdd_buffer 0 buffer
+xb13 n13 b13 vdd_buffer 0 buffer
+xb14 n14 b14 vdd_buffer 0 buffer
+xb15 n15 b15 vdd_buffer 0 buffer
+xb16 n16 b16 vdd_buffer 0 buffer
+xdetector b10 b11 b12 b13 b14 b15 b16 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 vdd_detector 0 detector
 xerrext t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 clka
-+ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 pulse vdd 0 errext
-xclkbuf clk clka clkb vdd 0 clkbuf
++ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 pulse vdd_errext 0 errext
+xclkbuf clk clka clkb vdd_clock 0 clkbuf
 xsampler s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 0 0 0 0 0 0 0 dither clka clkb
 + ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7 ph1_8 ph1_9 ph1_10 ph1_11 ph1_12 ph1_13
-+ ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 dither_r vdd 0 sampler
++ ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 dither_r vdd_sampler 0 sampler
 
 * next stages: ring 2's diode on IL, the dac's select inputs on PULSE, the logic's inputs on PH1
 xil_load ring2_in ring2_in 0 0 sg13_lv_nmos w=4u l=6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -79,7 +86,8 @@ cph1_13 ph1_13 0 5f
 .control
 set num_threads=1
 set filetype=binary
-save v(vdd) v(clka) v(pulse) v(n10) v(n11) v(n12) v(n13) v(n14) v(n15) v(n16)
+save i(vsupply) i(vsupply_ring1) i(vsupply_buffer) i(vsupply_detector) i(vsupply_errext)
++ i(vsupply_clock) i(vsupply_sampler) v(clka) v(pulse) v(n10) v(n11) v(n12) v(n13) v(n14) v(n15) v(n16)
 + v(ph1_0) v(ph1_1) v(ph1_2) v(ph1_3) v(ph1_4) v(ph1_5) v(ph1_6) v(ph1_7) v(ph1_8) v(ph1_9) v(ph1_10) v(ph1_11)
 + v(ph1_12) v(ph1_13)
 tran 1n $&tstop 0 5n

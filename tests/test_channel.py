@@ -65,17 +65,6 @@ def test_schedule_missing_fails(tmp_path):
         channel.read_schedule(tmp_path / "run.log")
 
 
-def test_hot_words():
-    one_hot = 1 << 5
-    adjacent = (1 << 5) | (1 << 6)
-    wrapped = (1 << 13) | 1
-    apart = (1 << 2) | (1 << 9)
-    three = 0b111
-    assert channel.hot_words([one_hot, adjacent, wrapped]) == (0, 0)
-    assert channel.hot_words([0, one_hot]) == (1, 1)
-    assert channel.hot_words([apart, three, one_hot]) == (0, 2)
-
-
 def test_sample_means_known_answer():
     time = np.linspace(0.0, 4.0, 401)
     values = 3.0 * time

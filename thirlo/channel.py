@@ -3,11 +3,11 @@ import sys
 
 import numpy as np
 
-from thirlo import logic, measure, rawfile
+from thirlo import first_stage, logic, measure, rawfile
 
 RING1 = [f"v(xdut.n1{i})" for i in range(measure.STAGES)]
 RING2 = [f"v(xdut.n2{i})" for i in range(measure.STAGES)]
-WINDOW = 21
+WINDOW = 15
 SETTLE = 3
 GAIN_FLOOR = 2.0
 RESIDUE_TOLERANCE = 0.15
@@ -49,28 +49,10 @@ def sample_means(time, values, edges):
     return np.diff(at_edges) / np.diff(edges)
 
 
-def hot_words(words):
-    """Count of words with no bit set, and of words that are neither one-hot nor two adjacent bits."""
-    empty = 0
-    bad = 0
-    for word in words:
-        bits = [(int(word) >> i) & 1 for i in range(measure.LEVELS)]
-        count = sum(bits)
-        if count == 0:
-            empty += 1
-            bad += 1
-        elif count == 2:
-            first = bits.index(1)
-            if not (bits[(first + 1) % measure.LEVELS] or (first == 0 and bits[measure.LEVELS - 1])):
-                bad += 1
-        elif count != 1:
-            bad += 1
-    return empty, bad
-
-
-def start_up(time, ring1, ring2, supply, vdd, until):
+def start_up(time, ring1, ring2, supply, vdd, until, ring2_until=None):
     """Time from the supply at 90% until both rings' periods stay within 5% of their settled
-    values, judged on the ordered crossings of all seven nodes before `until`."""
+    values, judged on the ordered crossings of all seven nodes before `until` (ring 2 before
+    `ring2_until` where given)."""
     time = np.asarray(time, dtype=float)
     threshold = vdd / 2
     supply_up = measure.crossing_times(time, supply, 0.9 * vdd, 1)
@@ -78,9 +60,11 @@ def start_up(time, ring1, ring2, supply, vdd, until):
         raise ChannelError("the supply never reaches 90%")
     before = time < until
     crossings1, _ = measure.ring_crossings(time[before], np.asarray(ring1)[:, before], threshold, tail=True)
-    crossings2, _ = measure.ring_crossings(time[before], np.asarray(ring2)[:, before], threshold, tail=True)
-    # ring 2's pulse and dither change its speed every sample by design, so its period is
-    # averaged over four whole periods, which span five samples or more at any advance
+    before2 = time < (until if ring2_until is None else ring2_until)
+    crossings2, _ = measure.ring_crossings(time[before2], np.asarray(ring2)[:, before2], threshold, tail=True)
+    # ring 2's pulse changes its speed every sample by design, so its period is averaged over
+    # four whole periods, which span five samples or more at any advance. The channel judges it
+    # before reset, while the logic launches no dither.
     spans = (measure.LEVELS, RING2_PERIODS * measure.LEVELS)
     return measure.start_time(crossings1, crossings2, supply_up[0], spans=spans) - supply_up[0]
 
@@ -94,6 +78,18 @@ def analyse(folder, vdd, fast):
     schedule = read_schedule(os.path.join(folder, "run.log"))
     waves = rawfile.read(os.path.join(folder, "channel.raw"))
     time = vector(waves, "time")
+    ring1 = [vector(waves, name) for name in RING1]
+    ring2 = [vector(waves, name) for name in RING2]
+
+    # the first stage, sample by sample; no figure comes from a run in which it is wrong
+    counts = first_stage.check(time, vector(waves, "v(xdut.clka)"), vector(waves, "v(xdut.pulse)"),
+                               [vector(waves, f"v(ph1_{k})") for k in range(measure.LEVELS)], ring1,
+                               threshold, schedule["reset"] + 2 * period, schedule["stop"])
+    for name, value in counts.items():
+        print(f"{name} = {value:.6g}")
+    wrong = counts["words_bad"] + counts["pulses_missing"] + counts["pulses_spurious"]
+    if wrong:
+        raise ChannelError(f"the first stage is wrong in {wrong} of {counts['samples']} samples")
 
     # the logic runs on the words the transistors sampled, and must launch the dither they were given
     events = logic.sampled_events(time, vector(waves, "v(clk)"), vector(waves, "v(rst_n)"),
@@ -117,13 +113,10 @@ def analyse(folder, vdd, fast):
         raise ChannelError("CLKA lags the logic clock by more than 5% of a period")
 
     # ring 1's own advance and the input, sample by sample
-    ring1 = [vector(waves, name) for name in RING1]
-    ring2 = [vector(waves, name) for name in RING2]
     phase1 = measure.ring_phase(time, ring1, edges, threshold)
     advance1 = np.diff(phase1)
     current = sample_means(time, vector(waves, "i(vsense)"), edges)
     code = log["code"][1:] / 1024.0
-    words = log["ph1"]
     starts = edges[:-1]
 
     level1 = (starts >= schedule["level1"]) & (edges[1:] <= schedule["level2"])
@@ -154,21 +147,16 @@ def analyse(folder, vdd, fast):
     power = measure.mean_power(time, drawn, vdd, schedule["level1"], schedule["stop"])
 
     # start-up, before the input moves
-    start = start_up(time, ring1, ring2, vector(waves, "v(vdd)"), vdd, schedule["level1"])
+    start = start_up(time, ring1, ring2, vector(waves, "v(vdd)"), vdd, schedule["level1"], schedule["reset"])
 
     # error path: ring 2's advance against the measured pulse and dither
     after_reset = starts >= schedule["reset"] + 2 * period
     pulse = vector(waves, "v(xdut.pulse)")
     widths = measure.pulse_widths(time, pulse, threshold, starts, period)
-    missing = int(np.count_nonzero(np.isnan(widths[after_reset])))
-    empty, bad = hot_words(words[1:][after_reset])
     phase2 = measure.ring_phase(time, ring2, edges, threshold)
     advance2 = np.diff(phase2)
     middle = starts + 0.5 * period
     dither = (np.interp(middle, time, vector(waves, "v(xdut.dither_r)")) > threshold).astype(float)
-    print(f"words_empty = {empty}")
-    print(f"words_bad = {bad}")
-    print(f"pulses_missing = {missing}")
     gain, step, residual = measure.residue_check(advance2[after_reset], widths[after_reset] / period,
                                                  dither[after_reset], GAIN_FLOOR, RESIDUE_TOLERANCE)
     base = float(np.mean(advance2[after_reset] - gain * widths[after_reset] / period - step * dither[after_reset]))
@@ -192,7 +180,8 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
         fast = int(float(os.environ.get("SIGNOFF_FAST", "0")))
         figures = analyse(folder, vdd, fast)
-    except (KeyError, ValueError, ChannelError, logic.LogicError, measure.MeasureError, rawfile.RawFileError) as error:
+    except (KeyError, ValueError, ChannelError, first_stage.FirstStageError, logic.LogicError, measure.MeasureError,
+            rawfile.RawFileError) as error:
         print(f"channel: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

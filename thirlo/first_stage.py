@@ -7,6 +7,7 @@ from thirlo import measure, rawfile
 
 RING1 = [f"v(n1{i})" for i in range(measure.STAGES)]
 WORDS = [f"v(ph1_{k})" for k in range(measure.LEVELS)]
+SUPPLIES = ("bias", "ring1", "buffer", "detector", "errext", "clock", "sampler")
 
 # the detector decides on the buffers' outputs, not on the nodes at vdd/2, so a sampled level
 # may lie this far past the ring's own boundary
@@ -121,9 +122,17 @@ def vector(waves, name):
 def analyse(folder, vdd):
     start, stop = read_window(os.path.join(folder, "run.log"))
     waves = rawfile.read(os.path.join(folder, "first_stage.raw"))
-    return check(vector(waves, "time"), vector(waves, "v(clka)"), vector(waves, "v(pulse)"),
-                 [vector(waves, name) for name in WORDS], [vector(waves, name) for name in RING1],
-                 vdd / 2, start, stop)
+    time = vector(waves, "time")
+    figures = check(time, vector(waves, "v(clka)"), vector(waves, "v(pulse)"),
+                    [vector(waves, name) for name in WORDS], [vector(waves, name) for name in RING1],
+                    vdd / 2, start, stop)
+
+    # supply power a block; the bias block's supply carries ring 1's diode current too
+    for block in SUPPLIES:
+        source = "i(vsupply)" if block == "bias" else f"i(vsupply_{block})"
+        power = measure.mean_power(time, -vector(waves, source), vdd, start, stop)
+        figures[f"power_{block}_uw"] = power * 1e6
+    return figures
 
 
 def main():

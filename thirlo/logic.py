@@ -8,10 +8,14 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 REPLAY = os.path.join(ROOT, "build", "logic", "replay.vvp")
 
-# the channel bench's clock and reset, as its deck sets them
+# the channel bench's schedule, in clock periods from the first rising clock edge. The deck takes its
+# times from the include that write_channel_include makes, so they live only here.
 CLOCK_START = 2e-6
-RESET = 10.2e-6
-SAMPLES_AFTER_RESET = 20 + 16 + 16 + 70
+RESET_CLOCKS = 6
+ZERO_CLOCKS = 20
+LEVEL_CLOCKS = 10
+TONE_CLOCKS = 32
+TAIL_CLOCKS = 1
 EDGE = 0.5e-9
 
 
@@ -51,17 +55,34 @@ def replay(folder, events):
     return os.path.join(folder, "logic.log"), changes
 
 
+def period_of(fast):
+    return 1e-6 / (1 + 3 * fast)
+
+
+def schedule(fast):
+    """Times of the channel bench in seconds: first clock edge, reset, level 1, level 2, tone and stop."""
+    period = period_of(fast)
+    first = CLOCK_START + period / 2
+    # reset rises between a falling and a rising edge, away from both
+    reset = first + (RESET_CLOCKS - 0.3) * period
+    level1 = reset + ZERO_CLOCKS * period
+    level2 = level1 + LEVEL_CLOCKS * period
+    tone = level2 + LEVEL_CLOCKS * period
+    stop = tone + (TONE_CLOCKS + TAIL_CLOCKS) * period
+    return {"first": first, "reset": reset, "level1": level1, "level2": level2, "tone": tone, "stop": stop}
+
+
 def clock_events(fast):
     """The channel bench's clock and reset with empty words, for the dither it makes the logic launch."""
-    period = 1e-6 / (1 + 3 * fast)
-    first = CLOCK_START + period / 2
-    count = int(round((RESET - first) / period)) + SAMPLES_AFTER_RESET + 4
+    period = period_of(fast)
+    times = schedule(fast)
+    count = int(np.ceil((times["stop"] - times["first"]) / period)) + 2
     events = [(0.0, 0, 0, 0, 0)]
     for n in range(count):
-        rise = first + n * period + EDGE
+        rise = times["first"] + n * period + EDGE
         fall = rise + period / 2
-        events.append((rise, 1, int(rise > RESET), 0, 0))
-        events.append((fall, 0, int(fall > RESET), 0, 0))
+        events.append((rise, 1, int(rise > times["reset"]), 0, 0))
+        events.append((fall, 0, int(fall > times["reset"]), 0, 0))
     return events
 
 
@@ -77,9 +98,13 @@ def dither_pwl(changes, supply):
     return points
 
 
-def write_dither_source(path):
-    """The deck's DITHER sources for both modes, in units of vdd."""
-    lines = ["* made by python3 -m thirlo.logic from the logic's own replay; do not edit"]
+def write_channel_include(path):
+    """The channel deck's schedule and DITHER sources for both modes, the sources in units of vdd."""
+    lines = ["* made by python3 -m thirlo.logic from the schedule in thirlo/logic.py and the logic's own replay;"
+             " do not edit"]
+    for fast in (0, 1):
+        for name, value in schedule(fast).items():
+            lines.append(f".param t{name}_{fast}={value:.12g}")
     for fast in (0, 1):
         with tempfile.TemporaryDirectory() as folder:
             _, changes = replay(folder, clock_events(fast))
@@ -116,7 +141,7 @@ def main():
         print("usage: python3 -m thirlo.logic OUTPUT", file=sys.stderr)
         return 2
     try:
-        write_dither_source(sys.argv[1])
+        write_channel_include(sys.argv[1])
     except (LogicError, OSError, subprocess.SubprocessError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
