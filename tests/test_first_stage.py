@@ -112,3 +112,14 @@ def test_missing_files_fail(tmp_path):
     (tmp_path / "run.log").write_text("window 5e-6 3e-6\n")
     with pytest.raises(first_stage.FirstStageError):
         first_stage.read_window(str(tmp_path / "run.log"))
+
+
+def test_late_word_within_tolerance_gives_its_slip():
+    # sample 7 lies 0.15 into its level and sample 4 0.25, so a word one level back is late by that
+    # much and still good; sample 5 lies 0.55 in, past the tolerance
+    assert run()["level_slip_max"] == 0
+    figures = run(word_shift=(7, -1))
+    assert figures["words_bad"] == 0
+    assert figures["level_slip_max"] == pytest.approx(0.15, abs=1e-3)
+    assert run(word_shift=(4, -1))["level_slip_max"] == pytest.approx(0.25, abs=0.005)
+    assert run(word_shift=(5, -1))["words_bad"] == 1

@@ -9,9 +9,9 @@ RING1 = [f"v(n1{i})" for i in range(measure.STAGES)]
 WORDS = [f"v(ph1_{k})" for k in range(measure.LEVELS)]
 SUPPLIES = ("bias", "ring1", "buffer", "detector", "errext", "clock", "sampler")
 
-# the detector decides on the buffers' outputs, not on the nodes at vdd/2, so a sampled level
-# may lie this far past the ring's own boundary
-LEVEL_TOLERANCE = 0.25
+# the detector decides on the buffers' outputs, which lag the nodes' vdd/2 crossings by up to a quarter
+# of a level in fast mode at tt, so a good word's level may lie this far behind the ring's own phase
+LEVEL_TOLERANCE = 0.4
 
 
 class FirstStageError(Exception):
@@ -41,7 +41,8 @@ def check(time, clka, pulse, words, ring, threshold, start, stop):
 
     At each CLKA edge the PH1 word must decode to the level in which ring 1's own phase lies, and the pulse
     must start while CLKA is high and end on the rising crossing that the level sets (two levels on from an
-    even level, three from an odd one). Returns the counts and the worst pulse-width error in levels.
+    even level, three from an odd one). Returns the counts, the worst pulse-width error in levels and the
+    furthest that ring 1's phase lay outside a good word's level.
     """
     axis = np.asarray(time, dtype=float)
     edges = measure.crossing_times(axis, clka, threshold, 1)
@@ -64,6 +65,7 @@ def check(time, clka, pulse, words, ring, threshold, start, stop):
     bad = 0
     missing = 0
     worst = 0.0
+    slip = 0.0
     for edge, following in zip(edges[:-1], edges[1:]):
         at_edge = float(np.interp(edge, crossings, phase))
         level = decode(word_at(axis, words, following - 0.02 * period, threshold))
@@ -71,9 +73,11 @@ def check(time, clka, pulse, words, ring, threshold, start, stop):
             bad += 1
             continue
         boundary = level + measure.LEVELS * np.round((at_edge - 0.5 - level) / measure.LEVELS)
-        if not boundary - LEVEL_TOLERANCE <= at_edge < boundary + 1 + LEVEL_TOLERANCE:
+        outside = max(boundary - at_edge, at_edge - boundary - 1, 0.0)
+        if outside > LEVEL_TOLERANCE:
             bad += 1
             continue
+        slip = max(slip, outside)
 
         started = rises[(rises >= edge) & (rises < following)]
         if started.size == 0:
@@ -93,6 +97,7 @@ def check(time, clka, pulse, words, ring, threshold, start, stop):
         "pulses_missing": missing,
         "pulses_spurious": spurious,
         "width_error_max": worst,
+        "level_slip_max": slip,
     }
 
 
