@@ -8,7 +8,7 @@ channel: thirlo with the logic's dither, supply ramp, zero-input offset, two dc 
 
 * schedule and dither, made from thirlo/logic.py
 .include $ROOT/build/logic/channel.inc
-.param tclock={(1-fast)*tfirst_0+fast*tfirst_1-ts/2}
+.param tfirst={(1-fast)*tfirst_0+fast*tfirst_1}
 .param treset={(1-fast)*treset_0+fast*treset_1}
 .param tlevel1={(1-fast)*tlevel1_0+fast*tlevel1_1}
 .param tlevel2={(1-fast)*tlevel2_0+fast*tlevel2_1}
@@ -47,14 +47,12 @@ rref iref 0 100meg
 cref iref 0 1p
 
 * clock, mode and reset
-vclock clock_source 0 pulse(0 {vdd} {tclock+ts/2} 1n 1n {ts/2-1n} {ts})
+vclock clock_source 0 pulse(0 {vdd} {tfirst} 1n 1n {ts/2-1n} {ts})
 rclock clock_source clk 1k
 cclock clk 0 100f
 vfast fast_source 0 pwl(0 0 {tramp} {fast*vdd})
 rfast fast_source fast 1k
 vreset rst_n 0 pwl(0 0 {treset} 0 {treset+1n} {vdd})
-
-.include $ROOT/benches/sampling_grid.inc
 
 xdut iin iref clk fast dither
 + ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7 ph1_8 ph1_9 ph1_10 ph1_11 ph1_12 ph1_13

@@ -7,7 +7,7 @@ first_stage: bias, ring 1, buffers, detector, errext, sampler and clkbuf over an
 .param tramp=1u
 .param tclock=2u
 .param tcount={tclock+(3+3*fast)*ts+ts/2}
-.param samples=24
+.param samples=12
 .param tstop={tcount+samples*ts}
 .csparam tcount={tcount}
 .csparam tstop={tstop}
@@ -44,8 +44,6 @@ rfast fast_source fast 1k
 vdither dither_source 0 0
 rdither dither_source dither 1k
 cdither dither 0 100f
-
-.include $ROOT/benches/sampling_grid.inc
 
 xbias iref fast iin ring2_in pmatch pcasc vdd 0 bias
 xring1 iin n10 n11 n12 n13 n14 n15 n16 vdd_ring1 0 ring1

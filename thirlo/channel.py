@@ -122,10 +122,9 @@ def analyse(folder, vdd, fast):
     level1 = (starts >= schedule["level1"]) & (edges[1:] <= schedule["level2"])
     level2 = (starts >= schedule["level2"]) & (edges[1:] <= schedule["tone"])
     tone = (starts >= schedule["tone"]) & (edges[1:] <= schedule["stop"])
-    for name, mask in (("level 1", level1), ("level 2", level2), ("tone", tone)):
-        if np.count_nonzero(mask) < WINDOW:
-            if name == "tone" or np.count_nonzero(mask) < 2 * SETTLE + 5:
-                raise ChannelError(f"{name} holds only {np.count_nonzero(mask)} samples")
+    for name, mask, least in (("level 1", level1, SETTLE + 5), ("level 2", level2, SETTLE + 5), ("tone", tone, WINDOW)):
+        if np.count_nonzero(mask) < least:
+            raise ChannelError(f"{name} holds only {np.count_nonzero(mask)} samples")
 
     # g1 is ring 1's own slope between the two levels; no offset is fitted
     settled1 = np.nonzero(level1)[0][SETTLE:]

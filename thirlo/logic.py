@@ -11,9 +11,9 @@ REPLAY = os.path.join(ROOT, "build", "logic", "replay.vvp")
 # the channel bench's schedule, in clock periods from the first rising clock edge. The deck takes its
 # times from the include that write_channel_include makes, so they live only here.
 CLOCK_START = 2e-6
-RESET_CLOCKS = 6
+RESET_CLOCKS = 4
 ZERO_CLOCKS = 20
-LEVEL_CLOCKS = 10
+LEVEL_CLOCKS = 9
 TONE_CLOCKS = 32
 TAIL_CLOCKS = 1
 EDGE = 0.5e-9
