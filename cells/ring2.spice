@@ -29,7 +29,7 @@ Xpswitch1 N2 N1 source_p1 VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1
 Xnswitch1 N2 N1 source_n1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 Xnstarve1a source_n1 IN VSS VSS sg13_lv_nmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xnstarve1b source_n1 IN VSS VSS sg13_lv_nmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xload1 N2 VSS cap_cmim w=15.5u l=15.5u
+Xload1 N2 VSS cap_cmim w=9u l=9u
 cw_source_p1 source_p1 VSS 1f
 cw_source_n1 source_n1 VSS 1f
 
@@ -40,7 +40,7 @@ Xpswitch2 N3 N2 source_p2 VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1
 Xnswitch2 N3 N2 source_n2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 Xnstarve2a source_n2 IN VSS VSS sg13_lv_nmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xnstarve2b source_n2 IN VSS VSS sg13_lv_nmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xload2 N3 VSS cap_cmim w=15.5u l=15.5u
+Xload2 N3 VSS cap_cmim w=9u l=9u
 cw_source_p2 source_p2 VSS 1f
 cw_source_n2 source_n2 VSS 1f
 
@@ -51,7 +51,7 @@ Xpswitch3 N4 N3 source_p3 VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1
 Xnswitch3 N4 N3 source_n3 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 Xnstarve3a source_n3 IN VSS VSS sg13_lv_nmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xnstarve3b source_n3 IN VSS VSS sg13_lv_nmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xload3 N4 VSS cap_cmim w=15.5u l=15.5u
+Xload3 N4 VSS cap_cmim w=9u l=9u
 cw_source_p3 source_p3 VSS 1f
 cw_source_n3 source_n3 VSS 1f
 
@@ -62,7 +62,7 @@ Xpswitch4 N5 N4 source_p4 VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1
 Xnswitch4 N5 N4 source_n4 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 Xnstarve4a source_n4 IN VSS VSS sg13_lv_nmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xnstarve4b source_n4 IN VSS VSS sg13_lv_nmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xload4 N5 VSS cap_cmim w=15.5u l=15.5u
+Xload4 N5 VSS cap_cmim w=9u l=9u
 cw_source_p4 source_p4 VSS 1f
 cw_source_n4 source_n4 VSS 1f
 
@@ -73,7 +73,7 @@ Xpswitch5 N6 N5 source_p5 VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1
 Xnswitch5 N6 N5 source_n5 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 Xnstarve5a source_n5 IN VSS VSS sg13_lv_nmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xnstarve5b source_n5 IN VSS VSS sg13_lv_nmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xload5 N6 VSS cap_cmim w=15.5u l=15.5u
+Xload5 N6 VSS cap_cmim w=9u l=9u
 cw_source_p5 source_p5 VSS 1f
 cw_source_n5 source_n5 VSS 1f
 
@@ -84,7 +84,7 @@ Xpswitch6 N0 N6 source_p6 VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1
 Xnswitch6 N0 N6 source_n6 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 Xnstarve6a source_n6 IN VSS VSS sg13_lv_nmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xnstarve6b source_n6 IN VSS VSS sg13_lv_nmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xload6 N0 VSS cap_cmim w=15.5u l=15.5u
+Xload6 N0 VSS cap_cmim w=9u l=9u
 cw_source_p6 source_p6 VSS 1f
 cw_source_n6 source_n6 VSS 1f
 
