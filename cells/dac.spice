@@ -33,7 +33,7 @@ xpd dither_b DITHER_R VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.2
 xnd dither_b DITHER_R VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
 * dump diode, sized like ring 2's diode so the unit drains sit at the same voltage either way
-xdump dump dump VSS VSS sg13_lv_nmos w=4u l=6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdump dump dump VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * pcasc holds against the drivers' charge. A mos capacitor, because the cmim's series
 * resistor on this switched node stopped the transient with "timestep too small".

@@ -28,7 +28,8 @@ module logic_unit_tb;
     int failures = 0;
     int unknowns = 0;
 
-    thirlo_logic dut (
+    // whole-number steps, so the known answers below hold exactly in quantized words
+    thirlo_logic #(.RHO(2560), .GAIN_DITHER(2048), .ADVANCE_RING2(3584)) dut (
         .clk(clk), .rst_n(rst_n), .ph1(ph1), .ph2(ph2),
         .code(code), .ovr(ovr), .dither(dither)
     );

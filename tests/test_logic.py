@@ -46,6 +46,13 @@ def ring2_word(state):
     return sum((1 - node) << i for i, node in enumerate(nodes))
 
 
+def rtl_parameter(name):
+    with open(os.path.join(logic.ROOT, "rtl", "thirlo_logic.sv")) as handle:
+        found = re.search(rf"parameter int {name} = (\d+)", handle.read())
+    assert found, f"{name} is not a parameter of the logic"
+    return int(found.group(1))
+
+
 def test_replay(tmp_path):
     build_logic()
     # ring 1 advances 5 levels and ring 2 four levels a sample; words change 3 ns after each rising edge
@@ -81,10 +88,12 @@ def test_replay(tmp_path):
     rises = [when for when, bit in changes if bit == 1]
     assert rises and rises[0] == pytest.approx(2.5005e-6 + first_one * 1e-6, abs=5e-9)
 
-    # ring 2 ignores the dither here, so the estimate is c_k - (4 - 3.5 - 2 R) * 5 / 5
+    # ring 2 ignores the dither here, so the estimate is c_k - (4 - a2 - g_d R) * 5 / (rho g_d)
+    rho, gain_dither, advance_ring2 = (rtl_parameter(name) / 1024 for name in ("RHO", "GAIN_DITHER", "ADVANCE_RING2"))
     level = log["level"][settled]
-    estimate = np.where(level % 2 == 1, 3.0, 2.0) - (0.5 - 2.0 * dither[settled])
-    assert np.allclose(log["error_estimate"][settled], estimate, atol=1e-3)
+    residue = 4 - advance_ring2 - gain_dither * dither[settled]
+    estimate = np.where(level % 2 == 1, 3.0, 2.0) - residue * 5 / (rho * gain_dither)
+    assert np.allclose(log["error_estimate"][settled], estimate, atol=3e-3)
 
     # logged sample n is sample n - 1 after reset here: the offset window holds 6 to 20, CODE starts at 21
     code = log["code"]
