@@ -35,7 +35,7 @@ vsupply vdd 0 pwl(0 0 {tramp} {vdd})
 * photodiode, 2 pF and 1 GOhm beside it
 iphoto 0 photo pwl(0 0 {tlevel1} 0 {tlevel1+10n} {level1} {tlevel2} {level1} {tlevel2+10n} {level2}
 + {ttone} {level2} {ttone+10n} 0)
-* the tone is half a cycle at the band edge, from its trough to its crest
+* the tone runs from its trough for most of a half cycle at the band edge
 btone 0 photo i = {-amplitude}*cos(2*pi*{fs/64}*(time-{ttone}))*u(time-{ttone})
 vsense photo iin 0
 cphoto iin 0 2p

@@ -127,13 +127,26 @@ def test_ring_phase_skips_disordered_start_up():
             measure.ring_phase(time, ring1, [10e-6, outside], VDD / 2)
 
 
-@pytest.mark.parametrize("ring1_start, ring2_start", [(3e-6, 6e-6), (6e-6, 3e-6)])
-def test_start_up_known_answer(ring1_start, ring2_start):
-    time, supply, ring1, ring2 = start_up_record(ring1_start, ring2_start)
-    start = channel.start_up(time, ring1, ring2, supply, VDD, 40e-6)
-    # the later ring's ordered crossings begin with its clean ring's first, half a level after the switch
-    first_crossing = 0.5 / (measure.LEVELS * 0.5e6) if ring1_start > ring2_start else 0.5 / 3e6
-    assert start == pytest.approx(6e-6 + first_crossing - 0.9e-6, abs=5e-9)
+def ring2_record(settled_from):
+    """Ring 2's advance a sample with its pulse and dither taken off: 2 levels, then 3 from sample settled_from."""
+    times = 0.5e-6 + 1e-6 * np.arange(1, 40)
+    base = np.where(np.arange(1, 40) >= settled_from, 3.0, 2.0)
+    base = base + 0.05 * np.where(np.arange(1, 40) % 2, 1.0, -1.0)
+    return times, base
+
+
+@pytest.mark.parametrize("ring1_start, ring2_from, later", [(3e-6, 9, 2), (6e-6, 1, 1)])
+def test_start_up_known_answer(ring1_start, ring2_from, later):
+    time, supply, ring1, _ = start_up_record(ring1_start, 3e-6)
+    times, base = ring2_record(ring2_from)
+    start = channel.start_up(time, ring1, supply, VDD, 40e-6, times, base)
+    # ring 1's ordered crossings begin half a level after its switch; ring 2's first good mean of four
+    # ends on the fourth settled sample
+    ring1_settled = ring1_start + 0.5 / (measure.LEVELS * 0.5e6)
+    ring2_settled = times[ring2_from - 1 + 3]
+    expected = ring2_settled if later == 2 else ring1_settled
+    assert start == pytest.approx(expected - 0.9e-6, abs=5e-9)
+    assert expected == max(ring1_settled, ring2_settled)
 
 
 def slowing_ring1(time, slow_from):
@@ -144,31 +157,33 @@ def slowing_ring1(time, slow_from):
 
 
 def test_start_up_waits_for_settled_frequency():
-    time, supply, _, ring2 = start_up_record(3e-6, 6e-6)
-    start = channel.start_up(time, slowing_ring1(time, 30e-6), ring2, supply, VDD, 40e-6)
+    time, supply, _, _ = start_up_record(3e-6, 6e-6)
+    times, base = ring2_record(3)
+    start = channel.start_up(time, slowing_ring1(time, 30e-6), supply, VDD, 40e-6, times, base)
     # the first period within 5% of 3.33 us is the first to start less than 0.25 us before the change,
     # and crossings come every 1/7 us before it
     assert 30e-6 - 0.25e-6 - 0.9e-6 <= start <= 30e-6 - 0.25e-6 + 1e-6 / 7 - 0.9e-6
 
 
-def test_start_up_judges_ring2_over_whole_samples():
-    time, supply, ring1, ring2 = start_up_record(3e-6, 6e-6)
-    crossings1, _ = measure.ring_crossings(time, ring1, VDD / 2, tail=True)
-    crossings2, _ = measure.ring_crossings(time, ring2, VDD / 2, tail=True)
-    periods = crossings2[measure.LEVELS:] - crossings2[:-measure.LEVELS]
-    assert np.max(np.abs(periods / np.median(periods) - 1)) > 0.1
-    assert channel.start_up(time, ring1, ring2, supply, VDD, 40e-6) < 5.3e-6
+def test_ring2_judged_on_four_samples():
+    times, base = ring2_record(3)
+    noisy = base + 0.25 * np.where(np.arange(base.size) % 2, 1.0, -1.0)
+    assert np.max(np.abs(noisy[5:] / 3.0 - 1)) > 0.05
+    assert measure.value_settle_time(times, noisy, 0.9e-6, 0.05, "ring 2", 4) == pytest.approx(times[5])
     with pytest.raises(measure.MeasureError):
-        measure.start_time(crossings1, crossings2, 0.9e-6, spans=(measure.LEVELS, measure.LEVELS))
+        measure.value_settle_time(times, np.where(times > 36e-6, 4.0, 3.0), 0.9e-6, 0.05, "ring 2", 4)
+    with pytest.raises(measure.MeasureError):
+        measure.value_settle_time(times[:8], base[:8], 0.9e-6, 0.05, "ring 2", 4)
 
 
 def test_start_up_rejects_bad_records():
-    time, supply, ring1, ring2 = start_up_record(3e-6, 6e-6)
+    time, supply, ring1, _ = start_up_record(3e-6, 6e-6)
+    times, base = ring2_record(3)
     with pytest.raises(channel.ChannelError):
-        channel.start_up(time, ring1, ring2, 0.8 * supply, VDD, 40e-6)
+        channel.start_up(time, ring1, 0.8 * supply, VDD, 40e-6, times, base)
     with pytest.raises(measure.MeasureError):
-        channel.start_up(time, ring1, ring2[::-1], supply, VDD, 40e-6)
+        channel.start_up(time, ring1[::-1], supply, VDD, 40e-6, times, base)
     with pytest.raises(measure.MeasureError):
-        channel.start_up(time, ring1, ring2, supply, VDD, 20e-6)
+        channel.start_up(time, slowing_ring1(time, 38.5e-6), supply, VDD, 40e-6, times, base)
     with pytest.raises(measure.MeasureError):
-        channel.start_up(time, slowing_ring1(time, 38.5e-6), ring2, supply, VDD, 40e-6)
+        channel.start_up(time, ring1, supply, VDD, 40e-6, times, base[::-1])

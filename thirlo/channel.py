@@ -11,7 +11,7 @@ WINDOW = 15
 SETTLE = 3
 GAIN_FLOOR = 2.0
 RESIDUE_TOLERANCE = 0.15
-RING2_PERIODS = 4
+RING2_SAMPLES = 4
 
 
 class ChannelError(Exception):
@@ -49,24 +49,22 @@ def sample_means(time, values, edges):
     return np.diff(at_edges) / np.diff(edges)
 
 
-def start_up(time, ring1, ring2, supply, vdd, until, ring2_until=None):
-    """Time from the supply at 90% until both rings' periods stay within 5% of their settled
-    values, judged on the ordered crossings of all seven nodes before `until` (ring 2 before
-    `ring2_until` where given)."""
+def start_up(time, ring1, supply, vdd, until, ring2_times, ring2_base):
+    """Time from the supply at 90% until both rings run within 5% of their settled speed: ring 1's
+    period, from the ordered crossings of all seven nodes before `until`, and ring 2's advance a
+    sample with its pulse and dither terms removed, averaged over four samples."""
     time = np.asarray(time, dtype=float)
-    threshold = vdd / 2
     supply_up = measure.crossing_times(time, supply, 0.9 * vdd, 1)
     if supply_up.size == 0:
         raise ChannelError("the supply never reaches 90%")
     before = time < until
-    crossings1, _ = measure.ring_crossings(time[before], np.asarray(ring1)[:, before], threshold, tail=True)
-    before2 = time < (until if ring2_until is None else ring2_until)
-    crossings2, _ = measure.ring_crossings(time[before2], np.asarray(ring2)[:, before2], threshold, tail=True)
-    # ring 2's pulse changes its speed every sample by design, so its period is averaged over
-    # four whole periods, which span five samples or more at any advance. The channel judges it
-    # before reset, while the logic launches no dither.
-    spans = (measure.LEVELS, RING2_PERIODS * measure.LEVELS)
-    return measure.start_time(crossings1, crossings2, supply_up[0], spans=spans) - supply_up[0]
+    crossings1, _ = measure.ring_crossings(time[before], np.asarray(ring1)[:, before], vdd / 2, tail=True)
+    ring1_settled = measure.period_settle_time(crossings1, supply_up[0], 0.05, "ring 1 edges", measure.LEVELS)
+    # ring 2's pulse and dither change its speed every sample by design, so its own speed is the
+    # advance left when their fitted terms are taken off
+    ring2_settled = measure.value_settle_time(ring2_times, ring2_base, supply_up[0], 0.05, "ring 2 advance",
+                                              RING2_SAMPLES)
+    return max(ring1_settled, ring2_settled) - supply_up[0]
 
 
 def analyse(folder, vdd, fast):
@@ -143,10 +141,8 @@ def analyse(folder, vdd, fast):
 
     # supply power while converting
     drawn = -vector(waves, "i(vsupply)")
-    power = measure.mean_power(time, drawn, vdd, schedule["level1"], schedule["stop"])
-
-    # start-up, before the input moves
-    start = start_up(time, ring1, ring2, vector(waves, "v(vdd)"), vdd, schedule["level1"], schedule["reset"])
+    # the deck's stop time may lie a rounding step past its last timepoint
+    power = measure.mean_power(time, drawn, vdd, schedule["level1"], min(schedule["stop"], time[-1]))
 
     # error path: ring 2's advance against the measured pulse and dither
     after_reset = starts >= schedule["reset"] + 2 * period
@@ -159,6 +155,18 @@ def analyse(folder, vdd, fast):
     gain, step, residual = measure.residue_check(advance2[after_reset], widths[after_reset] / period,
                                                  dither[after_reset], GAIN_FLOOR, RESIDUE_TOLERANCE)
     base = float(np.mean(advance2[after_reset] - gain * widths[after_reset] / period - step * dither[after_reset]))
+
+    # start-up, before the input moves. Ring 2 is judged at every CLKA edge from its first ordered
+    # crossing on, before reset too, which the logic's log does not cover.
+    crossings2, _ = measure.ring_crossings(time, ring2, threshold, tail=True)
+    early = clka[(clka > crossings2[0]) & (clka < min(schedule["level1"], crossings2[-1]))]
+    early_advance = np.diff(measure.ring_phase(time, ring2, early, threshold))
+    early_widths = measure.pulse_widths(time, pulse, threshold, early[:-1], period)
+    early_dither = (np.interp(early[:-1] + 0.5 * period, time, vector(waves, "v(xdut.dither_r)")) > threshold)
+    early_base = early_advance - gain * early_widths / period - step * early_dither
+    judged = np.isfinite(early_base)
+    start = start_up(time, ring1, vector(waves, "v(vdd)"), vdd, schedule["level1"], early[1:][judged],
+                     early_base[judged])
 
     return {
         "g1_levels_per_ua": g1 * 1e-6,

@@ -186,7 +186,7 @@ def tone_error_pct(code, iin, g1, full_scale, latency, length):
     return float(np.sqrt(np.mean((filtered_code - filtered_input) ** 2)) / scale * 100.0)
 
 
-def _settle_time(edges, after, tolerance, name, span):
+def period_settle_time(edges, after, tolerance, name, span):
     times = _time_axis(edges, name)
     if int(span) != span or span < 1:
         raise MeasureError(f"{name} span must be a whole number of edges")
@@ -208,6 +208,34 @@ def _settle_time(edges, after, tolerance, name, span):
     return float(times[bad[-1] + 1])
 
 
+def value_settle_time(times, values, after, tolerance, name, smoothing):
+    """First time after `after` from which the mean of `smoothing` consecutive values stays within
+    tolerance of the settled value (the median of the last quarter); each mean is stamped with its
+    last value's time."""
+    stamps = _time_axis(times, name)
+    data = _series(values, name, minimum=stamps.size)
+    if data.size != stamps.size:
+        raise MeasureError(f"{name} times and values differ in length")
+    if int(smoothing) != smoothing or smoothing < 1 or stamps.size < 2 * smoothing + 8:
+        raise MeasureError(f"{name} has too few values to judge settling")
+    smoothing = int(smoothing)
+    means = np.convolve(data, np.ones(smoothing) / smoothing, mode="valid")
+    stamps = stamps[smoothing - 1:]
+    settled = np.median(means[-max(4, means.size // 4):])
+    if not settled > 0:
+        raise MeasureError(f"{name} settles at {settled:.4g}, not a positive value")
+    outside = np.abs(means / settled - 1.0) > tolerance
+    if outside[-1]:
+        raise MeasureError(f"{name} has not settled by its last value")
+    late = stamps > after
+    if not np.any(late):
+        raise MeasureError(f"{name} has no value after {after:.4g} s")
+    bad = np.nonzero(outside & late)[0]
+    if bad.size == 0:
+        return max(after, float(stamps[int(np.argmax(late))]))
+    return float(stamps[bad[-1] + 1])
+
+
 def start_time(ring1_edges, ring2_edges, after, tolerance=0.05, spans=(1, 1)):
     """First time after `after` from which both rings' periods stay within
     tolerance of their settled values.
@@ -216,8 +244,8 @@ def start_time(ring1_edges, ring2_edges, after, tolerance=0.05, spans=(1, 1)):
     spans[k] of them (1 for one node's rising crossings, LEVELS for all seven nodes').
     Each period counts from its first edge.
     """
-    return max(_settle_time(ring1_edges, after, tolerance, "ring 1 edges", spans[0]),
-               _settle_time(ring2_edges, after, tolerance, "ring 2 edges", spans[1]))
+    return max(period_settle_time(ring1_edges, after, tolerance, "ring 1 edges", spans[0]),
+               period_settle_time(ring2_edges, after, tolerance, "ring 2 edges", spans[1]))
 
 
 def mean_power(time, current, vdd, start, stop):
