@@ -62,27 +62,20 @@ Xil_cascode0 IL PCASC il_m VDD sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.6
 Xil_cascode1 IL PCASC il_m VDD sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 cw_il_m il_m VSS 1f
 
-* copy for the matched line, two units
+* copy for the matched line, one unit
 Xcopy_main0 copy IREF VDD VDD sg13_lv_pmos w=6u l=3u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ no cascode, so PCASC can start from this leg
-Xcopy_main1 copy IREF VDD VDD sg13_lv_pmos w=6u l=3u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 Xcopy_diode copy copy VSS VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xcopy_sink PMATCH copy VSS VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ equal to the diode
-Xcascode_sink PCASC copy VSS VSS sg13_lv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about a quarter of the copy
+Xcascode_sink PCASC copy VSS VSS sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about half the copy
 cw_copy copy VSS 2f
 
-* matched diode, four units
+* matched diode, two units at the dac units' current
 Xmatch_main0 match_m0 PMATCH VDD VDD sg13_lv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matched unit, area for matching
 Xmatch_cascode0 PMATCH PCASC match_m0 VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode of the matched unit
 cw_match_m0 match_m0 VSS 1f
 Xmatch_main1 match_m1 PMATCH VDD VDD sg13_lv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xmatch_cascode1 PMATCH PCASC match_m1 VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 cw_match_m1 match_m1 VSS 1f
-Xmatch_main2 match_m2 PMATCH VDD VDD sg13_lv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xmatch_cascode2 PMATCH PCASC match_m2 VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-cw_match_m2 match_m2 VSS 1f
-Xmatch_main3 match_m3 PMATCH VDD VDD sg13_lv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xmatch_cascode3 PMATCH PCASC match_m3 VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-cw_match_m3 match_m3 VSS 1f
 
 * cascode gate
 Xcascode_diode PCASC PCASC VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, sets the main legs' margin

@@ -229,6 +229,8 @@ def analyse(setup, waves):
     figures.update({
         "width_spread": float(widths.max() - widths.min()),
         "advance_base": float(base),
+        "advance_min": float(np.min(advance)),
+        "advance_max": float(np.max(advance)),
         "pulse_gain": gain,
         "dither_step": step,
         "rho": gain / step,
