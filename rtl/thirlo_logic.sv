@@ -3,8 +3,8 @@
 // reset is asynchronous, active low; every register runs on the falling
 // clock edge because PH1 and PH2 change a few ns after the rising edge
 module thirlo_logic #(
-    parameter int RHO = 2816,             // pulse to dither step ratio, q10
-    parameter int GAIN_DITHER = 1638,     // g_d, ring-2 levels, q10
+    parameter int RHO = 2793,             // pulse to dither step ratio, q10
+    parameter int GAIN_DITHER = 1720,     // g_d, ring-2 levels, q10
     parameter int ADVANCE_RING2 = 3144,   // a2, ring-2 levels, q10
     parameter logic [14:0] SEED = 15'h2b47,
     // y(n) needs e1(n - 1), whose smoothed a1 reaches back to d1(n - 3); d1(1) compares the first level
