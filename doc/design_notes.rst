@@ -100,7 +100,9 @@ Solver steps across the sampling pulse
 
 With trapezoidal integration and a relative tolerance of 1e-3 the solver stepped across a whole 1.5 ns pulse in one
 step and latches flipped. Gear with a relative tolerance of 1e-4 was clean at every corner but took four times the
-steps. The channel bench instead places timepoints every 0.25 ns for 8 ns after each clock edge.
+steps. The channel bench then placed timepoints every 0.25 ns for 8 ns after each clock edge. That grid is gone: the
+charge tolerance below limits the step on every logic node, and the grid only added steps (see Latches flipped by
+long solver steps).
 
 Stiff clock input
 -----------------
@@ -171,3 +173,77 @@ A device evaluation of the kit's PSP model costs about 9 us of CPU, and the chan
 pulsed latches replaced the flip-flops. A slow-mode microsecond takes 10 to 30 s of CPU depending on the integration
 method, so a channel run of about 150 samples takes 25 minutes or more against the 12 CPU-minutes of the plan's
 budget (architecture, Budgets).
+
+Latches flipped by long solver steps
+------------------------------------
+
+With ngspice's default charge tolerance (chgtol, 1e-14 C) the first-stage bench at tt in slow mode gave 3 PH1 words
+that did not decode to ring 1's level and 1 pulse rising with CLKA low in 23 samples. A latch node of about 1 fF holds
+about 1.2e-15 C at full swing, so a step in which Newton converged to the latch's other state passed the truncation
+check. chgtol must lie below that charge divided by trtol (7) for the check to see a flip. The bench was run at four
+values, each at tt in slow mode over 23 samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - chgtol
+     - bad words, missing, spurious
+     - worst width error (levels)
+     - worst level slip (levels)
+     - analysis time (s)
+   * - 1e-14
+     - 3, 0, 1
+     - 0.033
+     - 0.167
+     - 591
+   * - 1e-15
+     - 6, 1, 2
+     - 0.026
+     - 0.063
+     - 889
+   * - 1e-16
+     - 0, 0, 0
+     - 0.024
+     - 0.164
+     - 1229
+   * - 1e-17
+     - 0, 0, 0
+     - 0.023
+     - 0.167
+     - 1300
+
+The decks use chgtol = 1e-16 (benches/solver.inc), the loosest value that is clean and gives the same counts and
+figures when tightened tenfold. The same comparison on the channel deck, run at tt in slow mode to 16 us, gave no bad
+word, missing or spurious pulse over 8 samples at either value and a worst width error of 0.0103 and 0.0108 levels.
+The two tolerances start the rings differently, so ring 1's phase differs by about half a period between the runs and
+the comparison is made on counts and worst figures, not word by word. With chgtol = 1e-16 the breakpoint grid after
+each clock edge gave the same 22 words, pulse widths within 0.5 ns and 20% more CPU than no grid, so it was removed.
+The analysis times above were taken with six runs sharing the machine.
+
+Ring 2's loads were unequal
+---------------------------
+
+cells/ring2.spice had a 9 um cap_cmim on N1 and 15.5 um on the six other nodes, so ring 2 ran at about 40% of its
+intended speed and two of its 14 intervals were about half the mean width. All seven loads are 9 um. The ring 2
+bench gives a base advance of 3.0 levels a sample at tt in both modes.
+
+Ring 2 carried its response into the next sample
+------------------------------------------------
+
+With the loads equal, the ring 2 bench found 14% to 31% of a pulse's effect and 26% to 34% of a dither bit's in the
+following sample, and its fit of the advance to the pulse width and the dither left 0.23 to 0.36 levels rms. Ring 2's
+diode, starve and bias units were w = 1 um, l = 6 um. Its PMOS starve gate line PB is driven by a quarter of the
+diode current and settled in about 0.3 of a period, and its input node IN settled in about 45 ns in fast mode. With
+the dac's drivers given an ideal copy of PCASC the spill was unchanged, so PCASC was not the cause. The units are now
+w = 0.5 um, l = 2 um, and the dump diode is w = 2 um, l = 2 um to match. At tt the fit leaves 0.095 levels rms in
+either mode, against 0.15 in the channel's residue check. A spill of -0.12 (slow mode) and -0.19 (fast mode) of the
+pulse and 0.08 to 0.11 of the dither remains; the logic does not model it.
+
+Channel measurement could not finish a run
+------------------------------------------
+
+thirlo/channel.py built ring 1's phase from every crossing of the record and stopped at the first out-of-order crossing
+of the start-up. It now uses the ordered crossings after the start-up. Ring 2's start-up was judged on its node-0
+periods, which the pulse and dither change every sample by design, so it never settled within 5%. Ring 2 is now judged
+on its advance a sample with the fitted pulse and dither terms taken off, averaged over four samples, at every CLKA
+edge from its first ordered crossing, before reset too.
