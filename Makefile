@@ -2,7 +2,7 @@ LOGIC_SOURCES = rtl/thirlo_logic.sv
 CONFIGURATIONS = $(wildcard signoff/*.toml)
 SIGNED = $(filter-out %.limits.toml,$(CONFIGURATIONS))
 
-.PHONY: all logic logic-unit test channel tuning signoff check plots
+.PHONY: all logic logic-unit test channel tuning first-stage ring2 signoff check plots
 
 all: logic
 
@@ -31,6 +31,12 @@ channel: logic
 
 tuning:
 	signoff sim signoff/thirlo.toml tuning --corner tt
+
+first-stage:
+	signoff sim signoff/thirlo.toml first_stage --corner tt
+
+ring2:
+	signoff sim signoff/thirlo.toml ring2 --corner tt
 
 signoff: logic
 	for configuration in $(SIGNED); do signoff run $$configuration || exit 1; done
