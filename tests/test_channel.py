@@ -56,12 +56,12 @@ def test_schedule(tmp_path):
 def test_schedule_garbled_fails(tmp_path, text):
     log = tmp_path / "run.log"
     log.write_text(text)
-    with pytest.raises(channel.ChannelError):
+    with pytest.raises(measure.MeasureError):
         channel.read_schedule(log)
 
 
 def test_schedule_missing_fails(tmp_path):
-    with pytest.raises(channel.ChannelError):
+    with pytest.raises(measure.MeasureError):
         channel.read_schedule(tmp_path / "run.log")
 
 

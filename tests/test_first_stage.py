@@ -104,13 +104,13 @@ def test_too_few_edges_fail():
 
 
 def test_missing_files_fail(tmp_path):
-    with pytest.raises(first_stage.FirstStageError):
+    with pytest.raises(measure.MeasureError):
         first_stage.read_window(str(tmp_path / "run.log"))
     (tmp_path / "run.log").write_text("window 2e-6\n")
-    with pytest.raises(first_stage.FirstStageError):
+    with pytest.raises(measure.MeasureError):
         first_stage.read_window(str(tmp_path / "run.log"))
     (tmp_path / "run.log").write_text("window 5e-6 3e-6\n")
-    with pytest.raises(first_stage.FirstStageError):
+    with pytest.raises(measure.MeasureError):
         first_stage.read_window(str(tmp_path / "run.log"))
 
 

@@ -20,20 +20,8 @@ class ChannelError(Exception):
 
 def read_schedule(path):
     """Times that the deck echoes on its 'schedule' line: reset, level 1, level 2, tone, stop."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.startswith("schedule ")]
-    except OSError as error:
-        raise ChannelError(f"cannot read {path}: {error}") from error
-    if len(lines) != 1 or len(lines[0]) != 6:
-        raise ChannelError(f"{path} has no single schedule line")
-    try:
-        times = [float(word) for word in lines[0][1:]]
-    except ValueError as error:
-        raise ChannelError(f"{path} has a garbled schedule line") from error
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise ChannelError(f"{path} schedule times do not increase")
-    return dict(zip(("reset", "level1", "level2", "tone", "stop"), times))
+    names = ("reset", "level1", "level2", "tone", "stop")
+    return dict(zip(names, measure.read_echo(path, "schedule", len(names))))
 
 
 def vector(waves, name):
@@ -183,17 +171,10 @@ def analyse(folder, vdd, fast):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        fast = int(float(os.environ.get("SIGNOFF_FAST", "0")))
-        figures = analyse(folder, vdd, fast)
-    except (KeyError, ValueError, ChannelError, first_stage.FirstStageError, logic.LogicError, measure.MeasureError,
-            rawfile.RawFileError) as error:
-        print(f"channel: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    errors = (KeyError, ValueError, ChannelError, first_stage.FirstStageError, logic.LogicError, measure.MeasureError,
+              rawfile.RawFileError)
+    return measure.print_figures("channel", lambda: analyse(folder, float(os.environ["SIGNOFF_VDD"]),
+                                                            int(float(os.environ.get("SIGNOFF_FAST", "0")))), errors)
 
 
 if __name__ == "__main__":

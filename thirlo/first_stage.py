@@ -102,20 +102,8 @@ def check(time, clka, pulse, words, ring, threshold, start, stop):
 
 
 def read_window(path):
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.startswith("window ")]
-    except OSError as error:
-        raise FirstStageError(f"cannot read {path}: {error}") from error
-    if len(lines) != 1 or len(lines[0]) != 3:
-        raise FirstStageError(f"{path} has no single window line")
-    try:
-        start, stop = float(lines[0][1]), float(lines[0][2])
-    except ValueError as error:
-        raise FirstStageError(f"{path} has a garbled window line") from error
-    if not start < stop:
-        raise FirstStageError(f"{path} window does not increase")
-    return start, stop
+    """Start and stop of the checked window, which the deck echoes on its 'window' line."""
+    return tuple(measure.read_echo(path, "window", 2))
 
 
 def vector(waves, name):
@@ -142,14 +130,8 @@ def analyse(folder, vdd):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = analyse(folder, float(os.environ["SIGNOFF_VDD"]))
-    except (KeyError, ValueError, FirstStageError, measure.MeasureError, rawfile.RawFileError) as error:
-        print(f"first_stage: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    errors = (KeyError, ValueError, FirstStageError, measure.MeasureError, rawfile.RawFileError)
+    return measure.print_figures("first_stage", lambda: analyse(folder, float(os.environ["SIGNOFF_VDD"])), errors)
 
 
 if __name__ == "__main__":

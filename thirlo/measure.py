@@ -1,4 +1,5 @@
 import os
+import sys
 
 import numpy as np
 
@@ -13,6 +14,36 @@ LOG_REAL = ("time_ns", "error_estimate")
 
 class MeasureError(ValueError):
     pass
+
+
+def read_echo(path, key, count):
+    """The increasing numbers that a deck echoes on its single line starting with key."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.startswith(key + " ")]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if len(lines) != 1 or len(lines[0]) != count + 1:
+        raise MeasureError(f"{path} has no single {key} line")
+    try:
+        values = [float(word) for word in lines[0][1:]]
+    except ValueError as error:
+        raise MeasureError(f"{path} has a garbled {key} line") from error
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise MeasureError(f"{path} {key} times do not increase")
+    return values
+
+
+def print_figures(name, compute, errors):
+    """Print the figures that compute returns as 'name = number' lines; 1 and a message on any error."""
+    try:
+        figures = compute()
+    except errors as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
 
 
 def _series(values, name, minimum=2):

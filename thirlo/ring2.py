@@ -250,14 +250,7 @@ def measure_folder(folder):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = measure_folder(folder)
-    except Ring2Error as error:
-        print(f"ring2: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures("ring2", lambda: measure_folder(folder), Ring2Error)
 
 
 if __name__ == "__main__":

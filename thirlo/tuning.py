@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from thirlo.measure import LEVELS, STAGES, MeasureError, interval_widths, ring_crossings
+from thirlo.measure import LEVELS, STAGES, MeasureError, interval_widths, print_figures, ring_crossings
 
 NODES = STAGES
 SEGMENTS = 9
@@ -145,14 +145,7 @@ def measure(folder):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = measure(folder)
-    except TuningError as error:
-        print(f"tuning: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("tuning", lambda: measure(folder), TuningError)
 
 
 if __name__ == "__main__":
