@@ -32,14 +32,16 @@ channel: thirlo with the logic's dither, supply ramp, zero-input offset, two dc 
 * a series resistor on the supply stops the transient with "timestep too small" at vdd
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
 
-* photodiode, 2 pF and 1 GOhm beside it
+* photodiode, 2 pF and 1 GOhm beside it and 100 Ohm of wire to the pin. With the capacitance on the pin side the
+* photodiode node had none, and the transient stopped there with "timestep too small".
 iphoto 0 photo pwl(0 0 {tlevel1} 0 {tlevel1+10n} {level1} {tlevel2} {level1} {tlevel2+10n} {level2}
 + {ttone} {level2} {ttone+10n} 0)
 * the tone runs from its trough for most of a half cycle at the band edge
 btone 0 photo i = {-amplitude}*cos(2*pi*{fs/64}*(time-{ttone}))*u(time-{ttone})
-vsense photo iin 0
-cphoto iin 0 2p
-rphoto iin 0 1g
+cphoto photo 0 2p
+rphoto photo 0 1g
+vsense photo wire 0
+rwire wire iin 100
 
 * reference drawn out of the pin, 100 MOhm and 1 pF
 iref iref 0 pwl(0 0 {tramp} 1u)

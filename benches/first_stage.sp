@@ -25,10 +25,12 @@ vsupply_errext vdd_errext 0 pwl(0 0 {tramp} {vdd})
 vsupply_clock vdd_clock 0 pwl(0 0 {tramp} {vdd})
 vsupply_sampler vdd_sampler 0 pwl(0 0 {tramp} {vdd})
 
-* photodiode, 2 pF and 1 GOhm beside it; a ramp over the whole range moves every level's remainder
-iphoto 0 iin pwl(0 0 {tcount-2*ts} 0 {tcount-ts} {-fullscale} {tstop} {fullscale})
-cphoto iin 0 2p
-rphoto iin 0 1g
+* photodiode, 2 pF and 1 GOhm beside it and 100 Ohm of wire to the pin; a ramp over the whole range moves
+* every level's remainder
+iphoto 0 photo pwl(0 0 {tcount-2*ts} 0 {tcount-ts} {-fullscale} {tstop} {fullscale})
+cphoto photo 0 2p
+rphoto photo 0 1g
+rwire photo iin 100
 
 * reference drawn out of the pin, 100 MOhm and 1 pF
 iref iref 0 pwl(0 0 {tramp} 1u)
