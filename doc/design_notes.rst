@@ -247,3 +247,12 @@ of the start-up. It now uses the ordered crossings after the start-up. Ring 2's 
 periods, which the pulse and dither change every sample by design, so it never settled within 5%. Ring 2 is now judged
 on its advance a sample with the fitted pulse and dither terms taken off, averaged over four samples, at every CLKA
 edge from its first ordered crossing, before reset too.
+
+Channel stop at the photodiode node
+-----------------------------------
+
+With the solver settled, the slow-mode channel at tt stopped at 1.71 us with "timestep too small" at node photo, the
+photodiode side of the zero-volt sense source, which had no capacitance because the photodiode's 2 pF sat on the pin
+side. The same deck run to 4 us stopped there again. With the 2 pF and 1 GOhm on the photodiode's own node and 100 Ohm
+of wire from the sense source to IIN, it ran through. The sense source now reads the current into the pin, which is
+the input that G1 multiplies.
