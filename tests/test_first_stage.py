@@ -80,7 +80,7 @@ def test_missing_pulse_is_counted():
     assert figures["words_bad"] == 0
 
 
-def test_pulse_while_clka_low_is_spurious():
+def test_pulse_long_after_clka_is_spurious():
     assert run(extra_pulse=7)["pulses_spurious"] == 1
 
 
@@ -123,3 +123,19 @@ def test_late_word_within_tolerance_gives_its_slip():
     assert figures["level_slip_max"] == pytest.approx(0.15, abs=1e-3)
     assert run(word_shift=(4, -1))["level_slip_max"] == pytest.approx(0.25, abs=0.005)
     assert run(word_shift=(5, -1))["words_bad"] == 1
+
+
+def test_late_start_after_clka_is_good():
+    # the slow corner's pulse rises about 2 ns after CLKA, after the CLKA pulse has ended
+    time, clka, pulse, words, ring, edges = record()
+    late = np.zeros_like(pulse)
+    shift = int(round(2e-9 / STEP))
+    late[shift:] = pulse[:-shift]
+    figures = first_stage.check(time, clka, late, words, ring, VDD / 2, edges[0] - 1e-9, edges[-1] + 1e-9)
+    assert figures["pulses_spurious"] == 0
+    assert figures["pulses_missing"] == 0
+    shift = int(round(7e-9 / STEP))
+    late[shift:] = pulse[:-shift]
+    late[:shift] = 0
+    figures = first_stage.check(time, clka, late, words, ring, VDD / 2, edges[0] - 1e-9, edges[-1] + 1e-9)
+    assert figures["pulses_missing"] == SAMPLES

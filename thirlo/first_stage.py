@@ -14,6 +14,10 @@ SUPPLIES = ("bias", "ring1", "buffer", "detector", "errext", "clock", "sampler")
 LEVEL_TOLERANCE = 0.4
 
 
+# a pulse starts 0.3 to 2 ns after CLKA rises over the corners; one that starts later was not set by CLKA
+PULSE_DELAY = 5e-9
+
+
 class FirstStageError(Exception):
     pass
 
@@ -40,7 +44,7 @@ def check(time, clka, pulse, words, ring, threshold, start, stop):
     """Sample-by-sample check of the first stage between start and stop.
 
     At each CLKA edge the PH1 word must decode to the level in which ring 1's own phase lies, and the pulse
-    must start while CLKA is high and end on the rising crossing that the level sets (two levels on from an
+    must start within PULSE_DELAY of the edge and end on the rising crossing that the level sets (two levels on from an
     even level, three from an odd one). Returns the counts, the worst pulse-width error in levels and the
     furthest that ring 1's phase lay outside a good word's level.
     """
@@ -52,15 +56,16 @@ def check(time, clka, pulse, words, ring, threshold, start, stop):
     period = float(np.median(np.diff(edges)))
 
     inside = (axis >= start - period) & (axis <= stop + period)
-    crossings, phase = measure.ring_crossings(axis[inside], [np.asarray(node)[inside] for node in ring], threshold)
+    crossings, phase = measure.ring_crossings(axis[inside], [np.asarray(node)[inside] for node in ring], threshold,
+                                              tail=True)
     if crossings[0] > edges[0] or crossings[-1] < edges[-1]:
         raise FirstStageError("ring 1's crossings do not span the checked edges")
 
     rises = measure.crossing_times(axis, pulse, threshold, 1)
     falls = measure.crossing_times(axis, pulse, threshold, -1)
     checked = rises[(rises >= edges[0]) & (rises < edges[-1])]
-    clka_at_rise = np.interp(checked, axis, clka)
-    spurious = int(np.count_nonzero(clka_at_rise < threshold))
+    latest = edges[np.searchsorted(edges, checked, side="right") - 1]
+    spurious = int(np.count_nonzero(checked - latest > PULSE_DELAY))
 
     bad = 0
     missing = 0
@@ -79,7 +84,7 @@ def check(time, clka, pulse, words, ring, threshold, start, stop):
             continue
         slip = max(slip, outside)
 
-        started = rises[(rises >= edge) & (rises < following)]
+        started = rises[(rises >= edge) & (rises < edge + PULSE_DELAY)]
         if started.size == 0:
             missing += 1
             continue
@@ -123,7 +128,7 @@ def analyse(folder, vdd):
     # supply power a block; the bias block's supply carries ring 1's diode current too
     for block in SUPPLIES:
         source = "i(vsupply)" if block == "bias" else f"i(vsupply_{block})"
-        power = measure.mean_power(time, -vector(waves, source), vdd, start, stop)
+        power = measure.mean_power(time, -vector(waves, source), vdd, start, min(stop, time[-1]))
         figures[f"power_{block}_uw"] = power * 1e6
     return figures
 
