@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the specification, the plan and the locked
 limits. They worked concrete cases through it and reported each fault with its failing case. A second review of the
 plan added the cases R1 to R3. The table keeps each finding, the fix as built in the first transistor-level cut, and the
-run or test that covers it. A finding whose covering run is not built yet names the pending row that holds it.
+run or test that covers it. A review of that cut, with the channel rerun at tt, added the cases C1 to C8. A finding whose covering run is not built yet names the pending row that holds it.
 
 Ordinary operation
 ------------------
@@ -176,3 +176,74 @@ Second review
      - The channel bench regresses ring 2's advance on the measured pulse and dither, and returns no figures when
        the fitted gain is off or a pulse is missing.
      - channel bench (residue check), pending while the transient stops early (thirlo:spec:function_typical)
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - high
+     - In the channel at tt, 40 of 101 PH1 words were neither one-hot nor two adjacent bits and 26 pulses rose with
+       CLKA low. ngspice's default charge tolerance let a step flip a latch that should hold.
+     - chgtol = 1e-16 in every transient deck (benches/solver.inc), the loosest value whose counts and figures do not
+       change when it is tightened tenfold (design notes, Latches flipped by long solver steps). A first-stage bench
+       checks every sample against ring 1's own phase, and the channel measurement gives no figure while any of its
+       counts is not zero.
+     - first_stage bench at every corner in both modes (rows first_stage_words, first_stage_missing and
+       first_stage_spurious); channel bench (the same counts on the whole run)
+   * - C2
+     - high
+     - The channel stopped with "timestep too small" at 59.8 us in slow mode and at 33.7 us in fast mode.
+     - The charge tolerance of C1, and the photodiode's 2 pF moved to its own node with 100 Ohm of wire to IIN
+       (design notes, Channel stop at the photodiode node).
+     - channel bench at every corner in both modes
+   * - C3
+     - high
+     - Ring 2's N1 load was a third of the others, so ring 2 ran at 40% of its speed and two intervals were half
+       width. With the loads equal, 14% to 34% of a pulse's or a dither bit's effect spilled into the next sample.
+     - All seven loads 9 um. Ring 2's diode, starve and bias units w = 0.5 um, l = 2 um, so IN and PB settle within a
+       few percent of a sample. The logic's a2, g_d and rho are set from the ring 2 bench at tt.
+     - ring 2 bench at every corner in both modes (the 14 widths, the fit and its residual, rows ring2_advance_low
+       and ring2_advance_high); channel bench (residue check)
+   * - C4
+     - high
+     - The channel measurement stopped at the first out-of-order crossing of the start-up, and judged ring 2's
+       start-up on node-0 periods that the pulse and dither change every sample.
+     - The phase comes from the ordered crossings after the start-up. Ring 2's start-up is judged on its advance with
+       the fitted pulse and dither terms taken off. One ring-crossing code serves every bench.
+     - tests/test_channel.py (a record whose start-up is disordered, ring 2 judged over four samples),
+       tests/test_measure.py (interval widths), tests/test_ring2.py
+   * - C5
+     - medium
+     - A channel sample cost about 10 s of CPU with the default tolerance and about four times that with a tight
+       one, so a 146-sample run would take about 110 CPU-minutes.
+     - The breakpoint grid is gone, the offset takes 20 zero-input samples instead of 44, and the DC levels and the
+       tone are shorter, 79 samples after the clock starts.
+     - channel bench CPU time in the README; pending (channel_cpu) while a run exceeds 30 CPU-minutes
+   * - C6
+     - medium
+     - The offset, a mean of d1 over 32 samples, was good to 1/32 of a level and cost 40 zero-input samples.
+     - The logic takes a triangular mean of the cancelled output over 15 samples, which removes the second-order
+       shaped error as about 1/64 of its size.
+     - logic unit bench (known offset to the LSB, ready at edge 23); tests/test_logic.py (replay)
+   * - C7
+     - high
+     - Slow-mode power was 15.12 uW against the specification's 15 uW.
+     - The first-stage bench gives a supply breakdown by block. The matched line now takes one copy unit and two
+       matched units at the dac units' current, 0.5 uA less in slow mode.
+     - first_stage bench (power_*_uw figures); channel bench (power_uw at tt)
+   * - C8
+     - low
+     - DITHER came from an ideal source, and the channel's schedule was written both in the deck and in
+       thirlo/logic.py.
+     - DITHER is fed through 1 kOhm and 100 fF like the clock. The schedule lives only in thirlo/logic.py, which
+       writes it with the dither into build/logic/channel.inc.
+     - tests/test_logic.py; channel bench (the logic's dither checked against the one the transistors got)
