@@ -146,7 +146,7 @@ cw_pcasc PCASC VSS 2f
 * same for any solver setting. Started from a supply ramp, the phase moved by up to half a ring period between
 * tolerance settings, and the fitted gains with it.
 .ic v(n0)=0 v(n1)={vdd} v(n2)=0 v(n3)={vdd} v(n4)=0 v(n5)={vdd} v(n6)=0
-.options method=gear chgtol=1e-16
+.include $ROOT/benches/solver.inc
 
 .control
 set num_threads=1
