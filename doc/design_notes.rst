@@ -212,8 +212,11 @@ values, each at tt in slow mode over 23 samples:
      - 0.167
      - 1300
 
-The decks use chgtol = 1e-16 (benches/solver.inc), the loosest value that is clean and gives the same counts and
-figures when tightened tenfold. The same comparison on the channel deck, run at tt in slow mode to 16 us, gave no bad
+At tt, 1e-16 was the loosest value that was clean and gave the same counts and figures when tightened tenfold. At the
+fast corner in slow mode it was not: a held PH1 latch flipped with both clocks low in the same 1.3 ns step in which
+latch_r 10 reset (12.66 us), the failure the first cut's review described, while 1e-17 gave no bad word. The decks
+therefore use chgtol = 1e-17 (benches/solver.inc), which cost 6% more CPU than 1e-16 at tt and 32% more at the fast
+corner. The same comparison on the channel deck, run at tt in slow mode to 16 us, gave no bad
 word, missing or spurious pulse over 8 samples at either value and a worst width error of 0.0103 and 0.0108 levels.
 The two tolerances start the rings differently, so ring 1's phase differs by about half a period between the runs and
 the comparison is made on counts and worst figures, not word by word. With chgtol = 1e-16 the breakpoint grid after
