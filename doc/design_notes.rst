@@ -216,7 +216,8 @@ At tt, 1e-16 was the loosest value that was clean and gave the same counts and f
 fast corner in slow mode it was not: a held PH1 latch flipped with both clocks low in the same 1.3 ns step in which
 latch_r 10 reset (12.66 us), the failure the first cut's review described, while 1e-17 gave no bad word. The decks
 therefore use chgtol = 1e-17 (benches/solver.inc), which cost 6% more CPU than 1e-16 at tt and 32% more at the fast
-corner. The same comparison on the channel deck, run at tt in slow mode to 16 us, gave no bad
+corner. Tightened tenfold to 1e-18 at the fast corner in slow mode, the bench again gave no bad word, missing or spurious
+pulse over 11 samples, and a worst width error of 0.016 levels against 0.017. The same comparison on the channel deck, run at tt in slow mode to 16 us, gave no bad
 word, missing or spurious pulse over 8 samples at either value and a worst width error of 0.0103 and 0.0108 levels.
 The two tolerances start the rings differently, so ring 1's phase differs by about half a period between the runs and
 the comparison is made on counts and worst figures, not word by word. With chgtol = 1e-16 the breakpoint grid after
