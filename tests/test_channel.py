@@ -187,3 +187,13 @@ def test_start_up_rejects_bad_records():
         channel.start_up(time, slowing_ring1(time, 38.5e-6), supply, VDD, 40e-6, times, base)
     with pytest.raises(measure.MeasureError):
         channel.start_up(time, ring1, supply, VDD, 40e-6, times, base[::-1])
+
+
+@pytest.mark.parametrize("delay", [0, 1, 2])
+def test_ring_latency_follows_the_ring(delay):
+    samples = np.arange(40)
+    current = 0.9e-6 * np.sin(2 * np.pi * samples / 64)
+    g1 = 2.4e6
+    advance = 7.0 + g1 * np.concatenate((np.full(delay, current[0]), current[:current.size - delay]))
+    assert channel.ring_latency(advance, current, g1, 1e-6) == delay
+    assert channel.ring_latency(advance[::-1], current[::-1], g1, 1e-6) == 0

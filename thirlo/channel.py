@@ -55,6 +55,13 @@ def start_up(time, ring1, supply, vdd, until, ring2_times, ring2_base):
     return max(ring1_settled, ring2_settled) - supply_up[0]
 
 
+def ring_latency(advance, current, g1, full_scale, candidates=(0, 1, 2)):
+    """The whole number of samples by which ring 1's own advance best follows g1 times the input."""
+    errors = [measure.tone_error_pct(advance - np.mean(advance[latency:]) + g1 * np.mean(current[:current.size - latency]),
+                                     current, g1, full_scale, latency, WINDOW) for latency in candidates]
+    return candidates[int(np.argmin(errors))]
+
+
 def analyse(folder, vdd, fast):
     clock_rate = 1e6 * (1 + 3 * fast)
     period = 1.0 / clock_rate
@@ -125,7 +132,10 @@ def analyse(folder, vdd, fast):
     nominal[level2] = np.round(mean_current[1] / full_scale, 2) * full_scale
     dc_mask = level1 | level2
     dc_error = measure.dc_error_pct(code[dc_mask], nominal[dc_mask], g1, full_scale, settle=SETTLE)
-    tone_error = measure.tone_error_pct(code[tone], current[tone], g1, full_scale, 0, WINDOW)
+    # ring 1's diode and PMOS gate line lag the input by up to a sample in fast mode, so the code is compared with
+    # the input at the whole-sample latency that best aligns ring 1's own advance with it
+    latency = ring_latency(advance1[tone], current[tone], g1, full_scale)
+    tone_error = measure.tone_error_pct(code[tone], current[tone], g1, full_scale, latency, WINDOW)
 
     # supply power while converting
     drawn = -vector(waves, "i(vsupply)")
@@ -164,6 +174,7 @@ def analyse(folder, vdd, fast):
         "ring2_base": base,
         "dc_error_pct": dc_error,
         "tone_error_pct": tone_error,
+        "latency": latency,
         "power_uw": power * 1e6,
         "start_us": start * 1e6,
     }
