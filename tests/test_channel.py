@@ -195,5 +195,5 @@ def test_ring_latency_follows_the_ring(delay):
     current = 0.9e-6 * np.sin(2 * np.pi * samples / 64)
     g1 = 2.4e6
     advance = 7.0 + g1 * np.concatenate((np.full(delay, current[0]), current[:current.size - delay]))
-    assert channel.ring_latency(advance, current, g1, 1e-6) == delay
-    assert channel.ring_latency(advance[::-1], current[::-1], g1, 1e-6) == 0
+    assert channel.ring_latency(advance, current, g1, 7.0, 1e-6) == delay
+    assert channel.ring_latency(advance[::-1], current[::-1], g1, 7.0, 1e-6) == 0

@@ -55,10 +55,10 @@ def start_up(time, ring1, supply, vdd, until, ring2_times, ring2_base):
     return max(ring1_settled, ring2_settled) - supply_up[0]
 
 
-def ring_latency(advance, current, g1, full_scale, candidates=(0, 1, 2)):
-    """The whole number of samples by which ring 1's own advance best follows g1 times the input."""
-    errors = [measure.tone_error_pct(advance - np.mean(advance[latency:]) + g1 * np.mean(current[:current.size - latency]),
-                                     current, g1, full_scale, latency, WINDOW) for latency in candidates]
+def ring_latency(advance, current, g1, offset, full_scale, candidates=(0, 1, 2)):
+    """The whole number of samples by which ring 1's own advance, less its offset, best follows g1 times the input."""
+    errors = [measure.tone_error_pct(advance - offset, current, g1, full_scale, latency, WINDOW)
+              for latency in candidates]
     return candidates[int(np.argmin(errors))]
 
 
@@ -93,7 +93,10 @@ def analyse(folder, vdd, fast):
     for when, bit in changes:
         if when + 2e-9 < time[-1] and (np.interp(when + 2e-9, time, given) >= threshold) != bool(bit):
             raise ChannelError(f"the dither source differs from the logic's at {when * 1e6:.4f} us")
+    # the log numbers its samples from the first clock edge; those before reset are of no use
     log = measure.read_logic_log(log_path)
+    kept = log["time_ns"] * 1e-9 >= schedule["reset"]
+    log = {name: values[kept] for name, values in log.items()}
 
     # clock edges, one per logged sample
     clka = measure.crossing_times(time, vector(waves, "v(xdut.clka)"), threshold, 1)
@@ -134,7 +137,8 @@ def analyse(folder, vdd, fast):
     dc_error = measure.dc_error_pct(code[dc_mask], nominal[dc_mask], g1, full_scale, settle=SETTLE)
     # ring 1's diode and PMOS gate line lag the input by up to a sample in fast mode, so the code is compared with
     # the input at the whole-sample latency that best aligns ring 1's own advance with it
-    latency = ring_latency(advance1[tone], current[tone], g1, full_scale)
+    offset = np.mean(advance1[settled1]) - g1 * mean_current[0]
+    latency = ring_latency(advance1[tone], current[tone], g1, offset, full_scale)
     tone_error = measure.tone_error_pct(code[tone], current[tone], g1, full_scale, latency, WINDOW)
 
     # supply power while converting

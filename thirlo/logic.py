@@ -13,8 +13,8 @@ REPLAY = os.path.join(ROOT, "build", "logic", "replay.vvp")
 CLOCK_START = 2e-6
 RESET_CLOCKS = 4
 ZERO_CLOCKS = 20
-LEVEL_CLOCKS = 13
-TONE_CLOCKS = 28
+LEVEL_CLOCKS = 17
+TONE_CLOCKS = 20
 TAIL_CLOCKS = 1
 EDGE = 0.5e-9
 
