@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the specification, the plan and the locked
 limits. They worked concrete cases through it and reported each fault with its failing case. A second review of the
-plan added the cases R1 to R3. The table keeps each finding, the fix as built in the first transistor-level cut, and the
-run or test that covers it. A review of that cut, with the channel rerun at tt, added the cases C1 to C8. A finding whose covering run is not built yet names the pending row that holds it.
+plan added the cases R1 to R3. The table keeps each finding, the fix as built in the first transistor-level cut, and
+the run or test that covers it. A review of that cut, with the channel rerun at tt, added the cases C1 to C8. A
+finding whose covering run is not built yet names the pending row that holds it.
 
 Ordinary operation
 ------------------
@@ -24,9 +25,8 @@ Ordinary operation
        leave a gap in which no flip-flop sets, no pulse is made and the word has no bit set.
      - Each NOR2 switches high and each AND2 low, so adjacent windows overlap. PH1 is taken by a second rank on CLKB
        from the DFF_R outputs. Two adjacent bits decode to the later level, which is where the OR ends the pulse.
-     - channel bench at every corner (words_empty and words_bad printed; a missing pulse stops the run without
-       figures), which stops before its end for now (thirlo:spec:function_typical); logic unit bench (two-hot
-       decode)
+     - first_stage bench and channel bench at every corner (bad words, missing and spurious pulses; the channel
+       gives no figure while any is not zero); logic unit bench (two-hot decode)
    * - O2
      - high
      - Buffers on VDD reading a partial swing gave alternating level widths, and a pulse measured to a shifted
@@ -97,8 +97,8 @@ Limits, errors and mode changes
      - Start-up and FAST changes stalled the rings for tens of microseconds, and releasing RST_N divided by d1 = 0.
      - IREF of 1 uA, the matched legs on their own gate line, FAST on the reference side, and 1/a1 saturated when d1
        leaves 2 to 12.
-     - channel bench (start_us in both modes at every corner), pending (thirlo:spec:startup); logic unit bench
-       (saturation); the FAST-change run is pending (fast_change)
+     - channel bench (start_us in both modes at every corner); logic unit bench (saturation); the FAST-change run
+       is pending (fast_change)
 
 Budgets
 -------
@@ -123,7 +123,7 @@ Budgets
        undercounted.
      - The ring change removes that trade. The budget counts the diode and bias legs, the dumped dac current and
        1.7 pJ a sample.
-     - channel bench (power_uw at tt in both modes), pending (thirlo:spec:power_slow, thirlo:spec:power_fast)
+     - channel bench (power_uw at tt in both modes)
    * - B3
      - high
      - Gd accuracy from bias, estimator spread and matching passed all 18 runs with about 6% probability.
@@ -133,14 +133,14 @@ Budgets
      - high
      - A channel run took 22 to 33 CPU-minutes and CI 175 to 225 minutes on two cores.
      - Slices of the channel were timed before its length was fixed. Pulsed latches of twelve devices replace the
-       flip-flops, and the run has short DC levels, one tone cycle, only measured nodes saved, and the fault aimed
-       at the tuning bench. The channel still takes more than 12 CPU-minutes (design notes, Channel run time).
+       flip-flops, and the run has short DC levels, a short tone, only measured nodes saved, and the fault aimed
+       at the tuning bench. The channel still takes more than its budget (design notes, Channel run time).
      - channel bench CPU time and the CI time, recorded in the README; pending (channel_cpu)
    * - B5
      - high
      - The matched I_E and I_D units on the ring's gate line made start-up 18 us in slow mode and 70 us in fast mode.
      - The matched legs have their own gate line and diode, and FAST switches the reference side.
-     - channel bench (start_us in both modes at every corner), pending (thirlo:spec:startup)
+     - channel bench (start_us in both modes at every corner)
 
 Second review
 -------------
@@ -161,8 +161,7 @@ Second review
      - The logic takes a triangular mean of the cancelled output over 15 samples after reset, with the input held
        at zero, and subtracts it from CODE. The channel bench takes G1 from ring 1's own frequency at the two DC
        levels as a slope alone and removes no offset.
-     - channel bench (dc_error_pct at every corner), pending while the transient stops early
-       (thirlo:spec:dc_output)
+     - channel bench (dc_error_pct at every corner)
    * - R2
      - high
      - PH2 changes a few nanoseconds after CLKA, so a logic clock that arrives later captures a new PH2 with an old
@@ -175,7 +174,7 @@ Second review
      - A wiring slip that keeps PULSE from steering I_E leaves every row passing at about 48 dB true SNDR.
      - The channel bench regresses ring 2's advance on the measured pulse and dither, and returns no figures when
        the fitted gain is off or a pulse is missing.
-     - channel bench (residue check), pending while the transient stops early (thirlo:spec:function_typical)
+     - channel bench (residue check)
 
 Review of the first cut
 -----------------------
