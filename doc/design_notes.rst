@@ -260,3 +260,16 @@ photodiode side of the zero-volt sense source, which had no capacitance because 
 side. The same deck run to 4 us stopped there again. With the 2 pF and 1 GOhm on the photodiode's own node and 100 Ohm
 of wire from the sense source to IIN, it ran through. The sense source now reads the current into the pin, which is
 the input that G1 multiplies.
+
+latch_r stores on its output node
+---------------------------------
+
+At the slow corner the first-stage bench found no PH1 word and no pulse in any of 11 samples in either mode, and the
+channel the same in fast mode. The window was open and the set node fell during CLKA, but the latch's output rose only
+to about half the supply before CLKA ended and then fell back. cells/latch_r.spice names its storage node q and its
+output port Q, and SPICE ignores case, so the output inverter drives the storage node against the set device and the
+whole load of the OR14 and the PH1 latch hangs on it. This is the same class of slip as the ring 1 nodes above. In a
+diagnostic copy of the slow-corner first-stage run, slow mode, with the storage nodes renamed state and state_b and
+nothing else changed, every sample was good (no bad word, missing or spurious pulse, worst width error 0.078 levels).
+The cell itself is not changed yet, because the change has not been through a whole signoff run; the slow corner's
+first-stage and channel rows stay on signoff/pending until it has.
