@@ -56,10 +56,13 @@ def start_up(time, ring1, supply, vdd, until, ring2_times, ring2_base):
 
 
 def ring_latency(advance, current, g1, offset, full_scale, candidates=(0, 1, 2)):
-    """The whole number of samples by which ring 1's own advance, less its offset, best follows g1 times the input."""
-    errors = [measure.tone_error_pct(advance - offset, current, g1, full_scale, latency, WINDOW)
-              for latency in candidates]
-    return candidates[int(np.argmin(errors))]
+    """The whole number of samples by which ring 1's own advance, less its offset, best follows g1 times the input;
+    only latencies that leave a whole window are tried."""
+    usable = [latency for latency in candidates if current.size - latency >= WINDOW]
+    if not usable:
+        raise ChannelError(f"the tone holds {current.size} samples, too few for a window of {WINDOW}")
+    errors = [measure.tone_error_pct(advance - offset, current, g1, full_scale, latency, WINDOW) for latency in usable]
+    return usable[int(np.argmin(errors))]
 
 
 def analyse(folder, vdd, fast):
