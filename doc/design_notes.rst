@@ -156,7 +156,8 @@ points tried, each on one deck:
    * - 1 Ohm and 100 pF supply network replaced by the source alone
      - passes the fast-mode start-up where the network stopped at 1.2 us ("trouble with node vdd")
 
-d_cosim therefore can't serve the channel here. Nothing but DITHER goes from the logic back to the IP, and DITHER
+With the charge tolerance of 1e-17 and the photodiode node below, every channel run of the CI run reached its end,
+at every corner in both modes. d_cosim therefore can't serve the channel here. Nothing but DITHER goes from the logic back to the IP, and DITHER
 depends only on the clock and reset, so the channel takes the nearest route that keeps the logic's own behaviour.
 `make logic` runs the RTL in Icarus (tb/replay.sv) on the channel's clock and reset and writes the dither it launches
 as a source (build/logic/dither.inc). After the transient the measurement replays the PH1 and PH2 words sampled at
@@ -170,9 +171,15 @@ Channel run time
 ----------------
 
 A device evaluation of the kit's PSP model costs about 9 us of CPU, and the channel has about 750 devices after the
-pulsed latches replaced the flip-flops. A slow-mode microsecond takes 10 to 30 s of CPU depending on the integration
-method, so a channel run of about 150 samples takes 25 minutes or more against the 12 CPU-minutes of the plan's
-budget (architecture, Budgets).
+pulsed latches replaced the flip-flops. With the charge tolerance that keeps the latches honest, a sample costs about
+40 to 50 s. What was done to bring a run down: the breakpoint grid after each clock edge was removed (20% fewer steps), the
+offset is taken from the cancelled output over 15 samples with the input held at zero for 20 samples instead of 44,
+reset comes 4 clock periods after the clock starts, the DC levels are as short as a 13-sample triangular mean allows
+after 3 samples of settling (17 periods), and the tone is 20 samples. A run is 79 clock periods after the first edge.
+Shorter DC levels were tried: with 9 periods the triangular mean spanned 5 samples and the slow-mode DC error at tt
+read 7.0%, because the second-order shaped error of about one level a sample falls only as the square of the window.
+In the CI run each channel run took 57 to 69 minutes of elapsed time with eight runs sharing the machine, against the
+30 CPU-minutes budgeted. The device count is the next lever (the sampler is a third of the transistors).
 
 Latches flipped by long solver steps
 ------------------------------------

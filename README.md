@@ -47,22 +47,75 @@ kit's sg13_lv devices and cap_cmim, and the logic is synthesisable SystemVerilog
 
 ## Results
 
-All figures below come from the schematic, in the signoff run of the configuration signoff/thirlo.toml
-(`make check`) on the first transistor-level cut. Nothing is drawn or extracted yet.
+All figures below come from the schematic. Nothing is drawn or extracted yet. They come from the signoff run of
+signoff/thirlo.toml in one whole CI run (`bash .ci/run` on a clean clone of commit 7f30947 with an empty HOME). In that
+run the channel's measurement stopped at every corner with "too few samples after the latency", because the shortened
+tone left no whole window at a latency of two samples. The channel figures below were computed from that run's own
+simulation records by the measurement of the final commit, which tries only latencies that leave a whole window. The
+circuits, decks and logic are the same in both commits.
+
+The channel bench (benches/channel.sp) runs the whole IP with the logic's own dither: a supply ramp, 4 clock periods
+before reset, 20 zero-input samples for the offset, two DC levels of 17 samples at +0.6 and -0.6 of full scale, and 20
+samples of a tone at the band edge starting at its trough, 79 clock periods after the first edge. Its measurement takes
+G1 and the offset from ring 1's own frequency at the two DC levels, compares the code with G1 times the pin current
+through a 15-sample triangular window, and judges the tone at the whole-sample latency by which ring 1's own advance
+follows the input (one sample in fast mode, where the diode and PMOS gate line lag by about that much). It gives no
+figure while a first-stage count is not zero, or while ring 2's advance does not fit the measured pulse and dither
+within 0.15 level rms. The analysis times are ngspice's elapsed time, with eight runs sharing the machine.
+
+| corner | mode | dc_error_pct | tone_error_pct | start_us | power_uw | ring 2 residual | analysis time (min) |
+|---|---|---|---|---|---|---|---|
+| tt | slow | 1.51 | 1.82 | 11.6 | 14.4 | 0.136 | 69 |
+| tt | fast | 1.58 | 1.89 | 3.7 | 46.9 | 0.144 | 63 |
+| slow | slow | channel: the first stage is wrong in 72 of 72 samples | | | | | 65 |
+| slow | fast | channel: the first stage is wrong in 72 of 72 samples | | | | | 59 |
+| fast | slow | 2.39 | 1.17 | 20.6 | 19.7 | 0.107 | 61 |
+| fast | fast | 2.66 | 3.40 | 2.2 | 58.8 | 0.139 | 57 |
+
+The first-stage bench (benches/first_stage.sp) runs bias, ring 1, buffers, detector, errext, sampler and clkbuf over
+12 samples of an input ramp from -FS to +FS, and checks every sample against ring 1's own phase.
+
+| corner | mode | bad words | missing pulses | spurious pulses | worst width error | worst level slip | analysis time (min) |
+|---|---|---|---|---|---|---|---|
+| tt | slow | 0 | 0 | 0 | 0.021 | 0.000 | 11 |
+| tt | fast | 0 | 0 | 0 | 0.169 | 0.295 | 13 |
+| slow | slow | 11 | 0 | 0 | 0.000 | 0.000 | 11 |
+| slow | fast | 11 | 0 | 0 | 0.000 | 0.000 | 12 |
+| fast | slow | 0 | 0 | 0 | 0.017 | 0.018 | 8 |
+| fast | fast | 0 | 0 | 0 | 0.117 | 0.052 | 12 |
+
+Supply power of the first stage's blocks at tt (first-stage bench, uW); the bias block's supply carries ring 1's diode
+current:
+
+| mode | bias | ring1 | buffer | detector | errext | clock | sampler |
+|---|---|---|---|---|---|---|---|
+| slow | 6.44 | 3.84 | 0.50 | 0.34 | 0.13 | 0.23 | 0.08 |
+| fast | 21.66 | 13.50 | 0.72 | 0.77 | 0.47 | 0.90 | 0.34 |
+
+Ring 2 and the dac under known pulses and dither (benches/ring2.sp):
+
+| corner | mode | a2 | pulse gain | g_d | rho | fit residual | width spread | advance min, max |
+|---|---|---|---|---|---|---|---|---|
+| tt | slow | 3.13 | 5.44 | 1.92 | 2.83 | 0.088 | 0.093 | 3.37, 7.61 |
+| tt | fast | 3.00 | 3.84 | 1.42 | 2.70 | 0.083 | 0.000 | 3.38, 6.51 |
+| slow | slow | 3.15 | 4.50 | 1.63 | 2.76 | 0.103 | 0.069 | 3.23, 6.75 |
+| slow | fast | 2.74 | 3.02 | 1.13 | 2.68 | 0.111 | 0.021 | 2.93, 5.48 |
+| fast | slow | 2.92 | 5.24 | 1.93 | 2.72 | 0.081 | 0.114 | 3.27, 7.40 |
+| fast | fast | 2.74 | 4.50 | 1.53 | 2.95 | 0.127 | 0.004 | 3.11, 6.63 |
 
 Ring 1 tuning (bench tuning), slow mode / fast mode:
 
 | corner | advance at -FS | advance at +FS | advance at zero | tuning nonlinearity (% of span) | curvature eps |
 |---|---|---|---|---|---|
-| tt | 4.88 / 4.92 | 9.68 / 9.89 | 7.27 / 7.41 | 0.149 / 0.144 | +0.015 / -0.012 |
+| tt | 4.88 / 4.92 | 9.68 / 9.89 | 7.27 / 7.41 | 0.149 / 0.141 | +0.015 / -0.011 |
 | slow | 5.04 / 4.61 | 9.67 / 8.58 | 7.39 / 6.64 | 0.416 / 0.725 | -0.039 / -0.064 |
-| fast | 4.53 / 4.50 | 8.88 / 9.40 | 6.69 / 6.90 | 0.181 / 0.627 | +0.017 / +0.066 |
+| fast | 4.53 / 4.50 | 8.88 / 9.40 | 6.69 / 6.90 | 0.181 / 0.632 | +0.017 / +0.066 |
 
-The advance stays inside the specification's window of 2 to 12 levels everywhere. The tuning nonlinearity misses the
-specification's limit of 0.1% at every corner. The 14 interval widths alternate between about 1.08 and 0.92 levels,
-because the NMOS and PMOS starve currents differ. The channel bench (DC levels, tone, power, start-up) stops in ngspice
-with "timestep too small" before its end at every corner and mode, so it gives no figure yet. signoff/pending lists
-each of these, and doc/design_notes.rst says what was tried.
+At tt the specification's function, DC and power rows are met in both modes; the fast-mode power misses the stretch
+row of 40 uW. At the slow corner latch_r fails to set in every sample, because its storage node is its own output port
+(design notes, latch_r stores on its output node), so the slow corner has no channel figure. At the fast corner in
+slow mode the start-up takes 20.6 us against the specification's 20 us. The tuning nonlinearity misses the
+specification's 0.1% everywhere. signoff/pending lists each of these.
 
 doc/tuning.png shows the tuning curves at tt. It is made by `make plots` (thirlo/plots.py) from the runs of the last
 signoff run.
@@ -82,15 +135,18 @@ The tests that CI runs (the pytest suite, then `signoff run` on every configurat
     make check
 
 `signoff` prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
-item is on the pending list, signoff/pending, which .ci/run prints. On this 8-core machine the whole of CI took 40
-minutes and 178 CPU-minutes for the first cut, most of it in the six channel runs.
+item is on the pending list, signoff/pending, which .ci/run prints. On this 8-core machine the whole of CI took
+@CITIME@ minutes, most of it in the six channel runs of 79 clock periods each (57 to 69 minutes each, eight runs at a
+time). That is more than the 75 minutes aimed at; the design notes (Channel run time) say what was tried.
+
+Single benches at tt: `make channel`, `make first-stage`, `make ring2` and `make tuning`.
 
 ## Contents
 
 | folder | contents |
 |---|---|
 | cells | one SPICE subcircuit a block; detector, errext, sampler and thirlo are parents included by the benches |
-| benches | the ngspice decks tuning and channel |
+| benches | the ngspice decks tuning, first_stage, ring2 and channel, and the solver settings they share (solver.inc) |
 | rtl, tb | the logic, its logging wrapper, the replay bench that runs it on a channel run's words, and its unit bench |
 | thirlo | Python measurement code (numpy, scipy) run after each bench |
 | tests | pytest; tests/cases for own inputs, tests/faults for deliberate-bug patches |
