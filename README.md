@@ -48,11 +48,12 @@ kit's sg13_lv devices and cap_cmim, and the logic is synthesisable SystemVerilog
 ## Results
 
 All figures below come from the schematic. Nothing is drawn or extracted yet. They come from the signoff run of
-signoff/thirlo.toml in one whole CI run (`bash .ci/run` on a clean clone of commit 7f30947 with an empty HOME). In that
-run the channel's measurement stopped at every corner with "too few samples after the latency", because the shortened
-tone left no whole window at a latency of two samples, so that run ended SIGNOFF FAIL. The channel figures below were computed from that run's own
-simulation records by the measurement of the final commit, which tries only latencies that leave a whole window. The
-circuits, decks and logic are the same in both commits. No whole CI run of the final commit was made.
+signoff/thirlo.toml in one whole CI run (`bash .ci/run` on a clean clone of commit 7f30947 with an empty HOME). In
+that run the channel's measurement stopped at every corner with "too few samples after the latency", because the
+shortened tone left no whole window at a latency of two samples, so that run ended SIGNOFF FAIL. The channel figures
+below were computed from that run's own simulation records by the measurement of the final commit, which tries only
+latencies that leave a whole window. The circuits, decks and logic are the same in both commits. No whole CI run of
+the final commit was made.
 
 The channel bench (benches/channel.sp) runs the whole IP with the logic's own dither: a supply ramp, 4 clock periods
 before reset, 20 zero-input samples for the offset, two DC levels of 17 samples at +0.6 and -0.6 of full scale, and 20
@@ -67,8 +68,8 @@ within 0.15 level rms. The analysis times are ngspice's elapsed time, with eight
 |---|---|---|---|---|---|---|---|
 | tt | slow | 1.51 | 1.82 | 11.6 | 14.4 | 0.136 | 69 |
 | tt | fast | 1.58 | 1.89 | 3.7 | 46.9 | 0.144 | 63 |
-| slow | slow | channel: the first stage is wrong in 72 of 72 samples | | | | | 65 |
-| slow | fast | channel: the first stage is wrong in 72 of 72 samples | | | | | 59 |
+| slow | slow | no figure: first stage wrong in 72 of 72 samples | | | | | 65 |
+| slow | fast | no figure: first stage wrong in 72 of 72 samples | | | | | 59 |
 | fast | slow | 2.39 | 1.17 | 20.6 | 19.7 | 0.107 | 61 |
 | fast | fast | 2.66 | 3.40 | 2.2 | 58.8 | 0.139 | 57 |
 
@@ -136,7 +137,7 @@ The tests that CI runs (the pytest suite, then `signoff run` on every configurat
 
 `signoff` prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item is on the pending list, signoff/pending, which .ci/run prints. On this 8-core machine the whole of CI took
-93 minutes, most of it in the six channel runs of 79 clock periods each (57 to 69 minutes each, eight runs at a
+93 minutes for commit 7f30947, most of it in the six channel runs of 79 clock periods each (57 to 69 minutes each, eight runs at a
 time). That is more than the 75 minutes aimed at; the design notes (Channel run time) say what was tried.
 
 Single benches at tt: `make channel`, `make first-stage`, `make ring2` and `make tuning`.
