@@ -264,38 +264,38 @@ def settling_edges(settle_time, period=1e-6, count=60):
     return np.array(times)
 
 
-@pytest.mark.parametrize("first, second", [(10e-6, 20e-6), (20e-6, 10e-6)])
-def test_start_time_takes_later_ring(first, second):
-    start = measure.start_time(settling_edges(first), settling_edges(second), 0.0)
-    assert 20e-6 <= start <= 22e-6
+@pytest.mark.parametrize("settle", [10e-6, 20e-6])
+def test_settle_time_after_slow_stretch(settle):
+    start = measure.period_settle_time(settling_edges(settle), 0.0, 0.05, "ring", 1)
+    assert settle <= start <= settle + 2e-6
 
 
-def test_start_time_respects_after():
+def test_settle_time_respects_after():
     edges = settling_edges(5e-6)
-    assert measure.start_time(edges, edges, 30e-6) == pytest.approx(30e-6)
+    assert measure.period_settle_time(edges, 30e-6, 0.05, "ring", 1) == pytest.approx(30e-6)
 
 
-def test_start_time_rejects_unsettled_and_short():
+def test_settle_time_rejects_unsettled_and_short():
     drifting = np.cumsum(np.linspace(1e-6, 2e-6, 40))
     with pytest.raises(MeasureError):
-        measure.start_time(drifting, settling_edges(1e-6), 0.0)
+        measure.period_settle_time(drifting, 0.0, 0.05, "ring", 1)
     with pytest.raises(MeasureError):
-        measure.start_time(settling_edges(1e-6)[:5], settling_edges(1e-6), 0.0)
+        measure.period_settle_time(settling_edges(1e-6)[:5], 0.0, 0.05, "ring", 1)
     with pytest.raises(MeasureError):
-        measure.start_time(settling_edges(1e-6), settling_edges(1e-6), 1.0)
+        measure.period_settle_time(settling_edges(1e-6), 1.0, 0.05, "ring", 1)
 
 
-def test_start_time_over_ring_crossings():
-    ring1 = 0.3e-6 + np.arange(400) * 1e-6 / measure.LEVELS
+def test_settle_time_over_ring_crossings():
     ring2 = settling_edges(12e-6, period=0.25e-6, count=400)
-    start = measure.start_time(ring1, ring2, 0.0, spans=(measure.LEVELS, 4 * measure.LEVELS))
+    start = measure.period_settle_time(ring2, 0.0, 0.05, "ring 2", 4 * measure.LEVELS)
     # a window of 56 edges is 14 us settled and one third of its slow stretch longer, so the first
     # window within 5% starts less than 2.1 us before the change, on a 0.375 us edge
     assert 12e-6 - 2.1e-6 <= start <= 12e-6 - 2.1e-6 + 0.375e-6
     with pytest.raises(MeasureError):
-        measure.start_time(ring1, ring2[:100], 0.0, spans=(measure.LEVELS, 4 * measure.LEVELS))
+        measure.period_settle_time(ring2[:100], 0.0, 0.05, "ring 2", 4 * measure.LEVELS)
     with pytest.raises(MeasureError):
-        measure.start_time(ring1, ring2, 0.0, spans=(measure.LEVELS, 2.5))
+        measure.period_settle_time(ring2, 0.0, 0.05, "ring 2", 2.5)
+
 
 
 # power

@@ -34,6 +34,18 @@ def read_echo(path, key, count):
     return values
 
 
+def read_pairs(path):
+    """The 'name value' pairs of a setup file that a deck writes, as a dict of strings."""
+    try:
+        with open(path) as handle:
+            words = handle.read().split()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if len(words) % 2:
+        raise MeasureError(f"{path} is garbled: a name has no value")
+    return dict(zip(words[0::2], words[1::2]))
+
+
 def print_figures(name, compute, errors):
     """Print the figures that compute returns as 'name = number' lines; 1 and a message on any error."""
     try:
@@ -265,18 +277,6 @@ def value_settle_time(times, values, after, tolerance, name, smoothing):
     if bad.size == 0:
         return max(after, float(stamps[int(np.argmax(late))]))
     return float(stamps[bad[-1] + 1])
-
-
-def start_time(ring1_edges, ring2_edges, after, tolerance=0.05, spans=(1, 1)):
-    """First time after `after` from which both rings' periods stay within
-    tolerance of their settled values.
-
-    Edges are one ring's crossing times in order, and a period of ring k is judged over
-    spans[k] of them (1 for one node's rising crossings, LEVELS for all seven nodes').
-    Each period counts from its first edge.
-    """
-    return max(period_settle_time(ring1_edges, after, tolerance, "ring 1 edges", spans[0]),
-               period_settle_time(ring2_edges, after, tolerance, "ring 2 edges", spans[1]))
 
 
 def mean_power(time, current, vdd, start, stop):

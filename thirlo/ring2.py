@@ -41,11 +41,9 @@ class Setup:
 
 def read_setup(path):
     try:
-        with open(path) as handle:
-            words = handle.read().split()
-    except OSError as error:
-        raise Ring2Error(f"cannot read {path}: {error}") from error
-    values = dict(zip(words[0::2], words[1::2]))
+        values = measure.read_pairs(path)
+    except measure.MeasureError as error:
+        raise Ring2Error(str(error)) from error
     try:
         setup = Setup(float(values["clock_rate"]), float(values["supply"]), float(values["quiet_start"]),
                       int(float(values["quiet_samples"])), int(float(values["pulsed_samples"])))

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from thirlo.measure import LEVELS, STAGES, MeasureError, interval_widths, print_figures, ring_crossings
+from thirlo.measure import LEVELS, STAGES, MeasureError, interval_widths, print_figures, read_pairs, ring_crossings
 
 NODES = STAGES
 SEGMENTS = 9
@@ -25,11 +25,9 @@ class Setup:
 
 def read_setup(path):
     try:
-        with open(path) as handle:
-            words = handle.read().split()
-    except OSError as error:
-        raise TuningError(f"cannot read {path}: {error}") from error
-    values = dict(zip(words[0::2], words[1::2]))
+        values = read_pairs(path)
+    except MeasureError as error:
+        raise TuningError(str(error)) from error
     try:
         setup = Setup(float(values["clock_rate"]), float(values["full_scale"]), float(values["supply"]))
     except (KeyError, ValueError) as error:
