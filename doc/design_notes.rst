@@ -277,6 +277,7 @@ to about half the supply before CLKA ended and then fell back. cells/latch_r.spi
 output port Q, and SPICE ignores case, so the output inverter drives the storage node against the set device and the
 whole load of the OR14 and the PH1 latch hangs on it. This is the same class of slip as the ring 1 nodes above. In a
 diagnostic copy of the slow-corner first-stage run, slow mode, with the storage nodes renamed state and state_b and
-nothing else changed, every sample was good (no bad word, missing or spurious pulse, worst width error 0.078 levels).
-The cell itself is not changed yet, because the change has not been through a whole signoff run; the slow corner's
-first-stage and channel rows stay on signoff/pending until it has.
+nothing else changed, every sample was good. The cell now has those names; the first-stage bench at the slow corner
+then gave no bad word, missing or spurious pulse in either mode, with worst width errors of 0.078 (slow mode) and
+0.257 levels (fast mode). The case check that found it now covers every cell: no subcircuit has two nets whose names
+differ only in case.
