@@ -2,7 +2,7 @@ LOGIC_SOURCES = rtl/thirlo_logic.sv
 CONFIGURATIONS = $(wildcard signoff/*.toml)
 SIGNED = $(filter-out %.limits.toml,$(CONFIGURATIONS))
 
-.PHONY: all logic logic-unit test channel tuning first-stage ring2 signoff check plots
+.PHONY: all logic logic-unit test channel tuning first-stage ring2 fast-change mismatch signoff check plots
 
 all: logic
 
@@ -37,6 +37,19 @@ first-stage:
 
 ring2:
 	signoff sim signoff/thirlo.toml ring2 --corner tt
+
+fast-change:
+	signoff sim signoff/thirlo.toml fast_change --corner tt
+
+# three fixed seeds of the kit's mismatch models; doc/mismatch.rst is made from the runs
+mismatch: logic
+	rm -rf build/mismatch
+	for corner in tt slow fast; do for bench in tuning first_stage; do \
+	  signoff sim signoff/thirlo.toml $$bench --corner $$corner --samples 3 --at fast=0,1; \
+	  python3 -m thirlo.mismatch collect $$bench || exit 1; done; done
+	signoff sim signoff/thirlo.toml channel --corner tt --samples 3 --at fast=0,1
+	python3 -m thirlo.mismatch collect channel
+	python3 -m thirlo.mismatch table doc/mismatch.rst
 
 signoff: logic
 	for configuration in $(SIGNED); do signoff run $$configuration || exit 1; done
