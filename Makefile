@@ -2,7 +2,7 @@ LOGIC_SOURCES = rtl/thirlo_logic.sv
 CONFIGURATIONS = $(wildcard signoff/*.toml)
 SIGNED = $(filter-out %.limits.toml,$(CONFIGURATIONS))
 
-.PHONY: all logic logic-unit test channel tuning first-stage ring2 signoff check plots
+.PHONY: all logic logic-unit test channel tuning first-stage ring2 signoff check plots layout layout-plot
 
 all: logic
 
@@ -38,7 +38,7 @@ first-stage:
 ring2:
 	signoff sim signoff/thirlo.toml ring2 --corner tt
 
-signoff: logic
+signoff: logic layout
 	for configuration in $(SIGNED); do signoff run $$configuration || exit 1; done
 
 check: test signoff
@@ -46,3 +46,16 @@ check: test signoff
 # doc/tuning.png, from the runs of the last signoff run
 plots:
 	python3 -m thirlo.plots build/signoff/thirlo/spec
+
+# ring 1 drawn from the kit's PCells; the GDS is built, never committed
+KLAYOUT = KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: build/gds/ring1.gds
+
+build/gds/ring1.gds: layout/ring1.py
+	mkdir -p build/gds
+	$(KLAYOUT) -rd output=$@ -r layout/ring1.py
+
+# doc/ring1_layout.png
+layout-plot: build/gds/ring1.gds
+	$(KLAYOUT) -rd gds=$< -rd png=doc/ring1_layout.png -r layout/ring1_png.py

@@ -105,8 +105,6 @@ let margin = 1000*(abs(@n.xbias.xcopy_main0.nsg13_lv_pmos[vds]) - abs(@n.xbias.x
 echo "margin_copy_main_mv = $&margin"
 let margin = 1000*(abs(@n.xbias.xcopy_sink.nsg13_lv_nmos[vds]) - abs(@n.xbias.xcopy_sink.nsg13_lv_nmos[vdss]))
 echo "margin_copy_sink_mv = $&margin"
-let margin = 1000*(abs(@n.xring.xbias_leg.nsg13_lv_nmos[vds]) - abs(@n.xring.xbias_leg.nsg13_lv_nmos[vdss]))
-echo "margin_ring_bias_leg_mv = $&margin"
 echo "clock_rate $&clock_rate full_scale $&full_scale supply $&supply" > tuning_setup.txt
 .endc
 .end

@@ -9,7 +9,6 @@ Xdiode3 IIN IIN VSS VSS sg13_lv_nmos w=4u l=6u as=1.36p ad=1.36p ps=8.68u pd=8.6
 * pmos starve bias, a quarter of the diode current
 Xbias_leg PB IIN VSS VSS sg13_lv_nmos w=4u l=6u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one unit, a quarter of the diode
 Xbias_diode PB PB VDD VDD sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ one unit
-cw_pb PB VSS 3f
 
 * stage 0
 Xpstarve0a source_p0 PB VDD VDD sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ two units, half the diode current
@@ -19,8 +18,6 @@ Xnswitch0 N1 N0 source_n0 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 Xnstarve0a source_n0 IIN VSS VSS sg13_lv_nmos w=4u l=6u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units, half the diode current
 Xnstarve0b source_n0 IIN VSS VSS sg13_lv_nmos w=4u l=6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xload0 N1 VSS cap_cmim w=15.5u l=15.5u $ about 0.3 pF, sets f1
-cw_source_p0 source_p0 VSS 1f
-cw_source_n0 source_n0 VSS 1f
 
 * stage 1
 Xpstarve1a source_p1 PB VDD VDD sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -30,8 +27,6 @@ Xnswitch1 N2 N1 source_n1 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 Xnstarve1a source_n1 IIN VSS VSS sg13_lv_nmos w=4u l=6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xnstarve1b source_n1 IIN VSS VSS sg13_lv_nmos w=4u l=6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xload1 N2 VSS cap_cmim w=15.5u l=15.5u
-cw_source_p1 source_p1 VSS 1f
-cw_source_n1 source_n1 VSS 1f
 
 * stage 2
 Xpstarve2a source_p2 PB VDD VDD sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -41,8 +36,6 @@ Xnswitch2 N3 N2 source_n2 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 Xnstarve2a source_n2 IIN VSS VSS sg13_lv_nmos w=4u l=6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xnstarve2b source_n2 IIN VSS VSS sg13_lv_nmos w=4u l=6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xload2 N3 VSS cap_cmim w=15.5u l=15.5u
-cw_source_p2 source_p2 VSS 1f
-cw_source_n2 source_n2 VSS 1f
 
 * stage 3
 Xpstarve3a source_p3 PB VDD VDD sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -52,8 +45,6 @@ Xnswitch3 N4 N3 source_n3 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 Xnstarve3a source_n3 IIN VSS VSS sg13_lv_nmos w=4u l=6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xnstarve3b source_n3 IIN VSS VSS sg13_lv_nmos w=4u l=6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xload3 N4 VSS cap_cmim w=15.5u l=15.5u
-cw_source_p3 source_p3 VSS 1f
-cw_source_n3 source_n3 VSS 1f
 
 * stage 4
 Xpstarve4a source_p4 PB VDD VDD sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -63,8 +54,6 @@ Xnswitch4 N5 N4 source_n4 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 Xnstarve4a source_n4 IIN VSS VSS sg13_lv_nmos w=4u l=6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xnstarve4b source_n4 IIN VSS VSS sg13_lv_nmos w=4u l=6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xload4 N5 VSS cap_cmim w=15.5u l=15.5u
-cw_source_p4 source_p4 VSS 1f
-cw_source_n4 source_n4 VSS 1f
 
 * stage 5
 Xpstarve5a source_p5 PB VDD VDD sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -74,8 +63,6 @@ Xnswitch5 N6 N5 source_n5 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 Xnstarve5a source_n5 IIN VSS VSS sg13_lv_nmos w=4u l=6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xnstarve5b source_n5 IIN VSS VSS sg13_lv_nmos w=4u l=6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xload5 N6 VSS cap_cmim w=15.5u l=15.5u
-cw_source_p5 source_p5 VSS 1f
-cw_source_n5 source_n5 VSS 1f
 
 * stage 6
 Xpstarve6a source_p6 PB VDD VDD sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -85,7 +72,5 @@ Xnswitch6 N0 N6 source_n6 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 Xnstarve6a source_n6 IIN VSS VSS sg13_lv_nmos w=4u l=6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xnstarve6b source_n6 IIN VSS VSS sg13_lv_nmos w=4u l=6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xload6 N0 VSS cap_cmim w=15.5u l=15.5u
-cw_source_p6 source_p6 VSS 1f
-cw_source_n6 source_n6 VSS 1f
 
 .ends ring1

@@ -280,3 +280,33 @@ diagnostic copy of the slow-corner first-stage run, slow mode, with the storage 
 nothing else changed, every sample was good (no bad word, missing or spurious pulse, worst width error 0.078 levels).
 The cell itself is not changed yet, because the change has not been through a whole signoff run; the slow corner's
 first-stage and channel rows stay on signoff/pending until it has.
+
+Ring 1 node tracks coupled to each other
+----------------------------------------
+
+In the first drawn ring 1 the seven node tracks ran side by side on Metal4 at 0.8 um pitch across the whole stage
+row. Each node coupled about 15 fF to each track beside it, which is a node of opposite swing, and N0 and N6 at the
+edges of the band had one neighbour instead of two, so their wiring was 36 fF against 43.5 fF on the others. The
+node tracks are now 1.8 um apart with a VSS shield between every two and at both edges. The extraction gives
+41.3 to 41.5 fF on every node, 37 fF of it to VSS and about 1.1 fF to each other node.
+
+Ring 1 schematic wire loads fail LVS
+------------------------------------
+
+cells/ring1.spice carried estimated wire loads (3 fF on PB, 1 fF on each stage source) as ideal capacitors, and the
+layout-versus-schematic check refuses ideal elements. They were removed when the ring was drawn, and the drawn
+ring's own extraction stands for them.
+
+Tuning bench probe inside ring 1
+--------------------------------
+
+The tuning bench printed the saturation margin of ring 1's bias leg through the instance name xbias_leg. The
+extracted netlist numbers its devices, so the probe was an ngspice error that voids the run. The probe was removed,
+and the bench probes only the bias cell, which stays a schematic.
+
+Via stack pads under the minimum metal area
+-------------------------------------------
+
+The kit's via_stack cell draws 0.29 by 0.2 um pads on the layers between its bottom and top metals, under the
+0.144 um2 minimum metal area, and the first drawn ring 1 had 44 such pads on Metal2 and one each on Metal3 and
+Metal4. layout/ring1.py adds a 0.3 by 0.5 um pad on every middle layer of each stack.

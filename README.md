@@ -47,7 +47,8 @@ kit's sg13_lv devices and cap_cmim, and the logic is synthesisable SystemVerilog
 
 ## Results
 
-All figures below come from the schematic. Nothing is drawn or extracted yet. They come from the signoff run of
+All figures below come from the schematic. Ring 1 is drawn, and its extracted figures are in doc/layout.rst
+(Ring 1 layout). The figures below come from the signoff run of
 signoff/thirlo.toml in one whole CI run (`bash .ci/run` on a clean clone of commit 7f30947 with an empty HOME). In
 that run the channel's measurement stopped at every corner with "too few samples after the latency", because the
 shortened tone left no whole window at a latency of two samples, so that run ended SIGNOFF FAIL. The channel figures
@@ -123,7 +124,7 @@ signoff run.
 
 ## Running it
 
-The project needs these tools on the PATH: `signoff` (the project's sign-off command), ngspice 45, Icarus Verilog
+The project needs these tools on the PATH: `signoff` (the project's sign-off command), ngspice 45, KLayout 0.30, Icarus Verilog
 13 (iverilog and vvp), GNU make and patch, and Python 3.11. The IHP SG13G2 kit must lie under
 `$PDK_ROOT` (default /opt/pdk). Python packages are pinned in requirements.txt.
 
@@ -140,7 +141,8 @@ item is on the pending list, signoff/pending, which .ci/run prints. On this 8-co
 93 minutes for commit 7f30947, most of it in the six channel runs of 79 clock periods each (57 to 69 minutes each, eight runs at a
 time). That is more than the 75 minutes aimed at; the design notes (Channel run time) say what was tried.
 
-Single benches at tt: `make channel`, `make first-stage`, `make ring2` and `make tuning`.
+Single benches at tt: `make channel`, `make first-stage`, `make ring2` and `make tuning`. `make layout` draws ring 1
+(build/gds/ring1.gds), and `signoff run signoff/ring1.toml` judges it.
 
 ## Contents
 
@@ -151,5 +153,6 @@ Single benches at tt: `make channel`, `make first-stage`, `make ring2` and `make
 | rtl, tb | the logic, its logging wrapper, the replay bench that runs it on a channel run's words, and its unit bench |
 | thirlo | Python measurement code (numpy, scipy) run after each bench |
 | tests | pytest; tests/cases for own inputs, tests/faults for deliberate-bug patches |
-| signoff | thirlo.toml, the copied limits, pending |
-| doc | design review table, design notes, tuning plot |
+| signoff | thirlo.toml, ring1.toml, the copied limits, pending |
+| layout | the KLayout scripts that draw ring 1 and its picture |
+| doc | design review table, design notes, ring 1 layout, tuning plot |
