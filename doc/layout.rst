@@ -1,0 +1,165 @@
+Ring 1 layout
+=============
+
+Ring 1 is drawn by layout/ring1.py, a KLayout script that places the kit's sg13_lv_nmos, sg13_lv_pmos, cap_cmim and
+via_stack PCells and draws every wire itself. `make layout` writes build/gds/ring1.gds, and `make layout-plot` draws
+doc/ring1_layout.png from it. The device sizes are those of cells/ring1.spice and are set once, at the top of the
+script.
+
+.. image:: ring1_layout.png
+
+Floorplan
+---------
+
+The cell is 168.5 um wide and 49.1 um high (8272 um2). From the bottom up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Contents
+   * - substrate tie
+     - p+ strip on Metal1 across the whole cell, VSS
+   * - NMOS tracks
+     - Metal2 tracks for PB and the seven NMOS stage sources
+   * - NMOS mirror row
+     - 21 units of w = 4 um, l = 6 um and a dummy at each end, gates on one Metal1 bar (IIN) above the row
+   * - NMOS switches
+     - seven w = 1 um, l = 0.13 um devices at a 20 um stage pitch
+   * - node tracks
+     - seven Metal4 tracks N0 to N6 across all stages, with VSS shields between them
+   * - PMOS switches
+     - seven w = 2 um, l = 0.13 um devices, above the NMOS switches
+   * - PMOS mirror row
+     - 15 units of w = 6 um, l = 6 um and a dummy at each end, gates on one Metal1 bar (PB) below the row
+   * - PMOS tracks
+     - Metal2 tracks for the seven PMOS stage sources
+   * - well tie
+     - n+ strip on Metal1 in the n-well, VDD
+
+The seven cap_cmim loads (15.5 um square) lie in one row over the switches and node tracks, one above each stage.
+Their bottom plates (Metal5) join a bus along the top edge that drops to the substrate tie at the left. Each top
+plate reaches its node track through a TopMetal1 tab and a via stack in the gap to the next capacitor. The n-well
+runs from below the PMOS switches to the well tie.
+
+Matching
+--------
+
+Every mirror unit is a separate one-finger device with its own diffusion. In the NMOS row the four diode units and
+the bias leg sit in the middle (diode, diode, bias leg, diode, diode), and the two starve units of each stage sit at
+mirrored places on either side, stage 0 outermost. The PMOS row has the bias diode in the middle and the stage
+units mirrored the same way. Dummy units at both row ends have gate, source and drain on the supply of their row.
+
+The seven stages are one drawing repeated at a 20 um pitch, in one orientation. Every ring node has the same wiring:
+a node track across the whole stage row, a Metal3 riser from its stage's drains across all node tracks, a riser to
+the next stage's gates across all node tracks, and the same capacitor tab. Only the height of its track differs.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Label layer
+     - Description
+   * - IIN
+     - Metal1
+     - diode input, the NMOS gate bar
+   * - N0 to N6
+     - Metal4
+     - ring nodes, the node tracks at their left ends
+   * - VDD
+     - Metal1
+     - well tie strip
+   * - VSS
+     - Metal1
+     - substrate tie strip
+
+Checks
+------
+
+signoff/ring1.toml judges the drawn ring. Its tuning bench is benches/tuning.sp with the extracted ring in place of
+the schematic, and the bias cell from its schematic.
+
+The checks were run with `signoff run signoff/ring1.toml --only drc,lvs,pex` on the layout of this commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - drc
+     - no error in the kit's KLayout deck (density and antenna rules not run)
+   * - lvs
+     - match
+   * - pex
+     - 619.7 fF of wiring capacitance (ring1.wiring_fF), capacitance only
+
+Extracted wiring capacitance by net, from the same extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+   * - N0 to N6
+     - 41.3 to 41.5 each
+   * - source_n0 to source_n6
+     - 29.0 falling to 12.1, stage 0 highest
+   * - source_p0 to source_p6
+     - 12.4 to 20.2
+   * - PB
+     - 112.6
+   * - IIN
+     - 83.1
+
+The stage sources differ because the starve units of stage 0 sit at the row ends and those of stage 6 next to the
+diode, so their Metal2 tracks differ in length.
+
+The tuning bench was run on the extracted ring at tt only (`signoff sim signoff/ring1.toml tuning --corner tt`),
+beside the schematic's figures from the last signoff run of signoff/thirlo.toml:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Advance at -FS
+     - Advance at zero
+     - Advance at +FS
+     - Tuning nonlinearity (% of span)
+     - Curvature eps
+     - Interval width spread
+   * - slow, extracted
+     - 4.46
+     - 6.65
+     - 8.87
+     - 0.165
+     - +0.017
+     - 0.167
+   * - fast, extracted
+     - 4.52
+     - 6.79
+     - 9.04
+     - 0.239
+     - -0.022
+     - 0.152
+   * - slow, schematic
+     - 4.88
+     - 7.27
+     - 9.68
+     - 0.149
+     - +0.015
+     -
+   * - fast, schematic
+     - 4.92
+     - 7.41
+     - 9.89
+     - 0.141
+     - -0.011
+     -
+
+The advance at zero input is 8.5% below the schematic's in both modes. The specification's tuning nonlinearity limit
+of 0.1% is missed in both modes, as on the schematic, and the row stands on signoff/pending. The two runs took 1273
+CPU-seconds together, about 10.6 CPU-minutes each, against about 9 on the schematic. The slow and fast corners were
+not run.
