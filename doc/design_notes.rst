@@ -310,3 +310,13 @@ Via stack pads under the minimum metal area
 The kit's via_stack cell draws 0.29 by 0.2 um pads on the layers between its bottom and top metals, under the
 0.144 um2 minimum metal area, and the first drawn ring 1 had 44 such pads on Metal2 and one each on Metal3 and
 Metal4. layout/ring1.py adds a 0.3 by 0.5 um pad on every middle layer of each stack.
+
+Extracted ring 1 less linear than its schematic
+-----------------------------------------------
+
+At tt the extracted ring 1 gave a tuning nonlinearity of 0.165% (slow mode) and 0.239% (fast mode) against 0.149%
+and 0.141% on the schematic. The common-centroid rows put each stage's two starve units at mirrored places across
+the row, so the stage sources carry 12 to 29 fF of Metal2 track where the schematic estimated 1 fF. With that wiring
+taken out of the extracted netlist the figures were 0.128% and 0.196%, and with the node wiring taken out instead
+0.187% and 0.174% (Ring 1 layout, Checks). No fix is drawn yet. Shorter source tracks (each stage's units next to
+its switches, at the cost of gradient matching) or a lower source capacitance are the levers.

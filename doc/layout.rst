@@ -163,3 +163,32 @@ The advance at zero input is 8.5% below the schematic's in both modes. The speci
 of 0.1% is missed in both modes, as on the schematic, and the row stands on signoff/pending. The two runs took 1273
 CPU-seconds together, about 10.6 CPU-minutes each, against about 9 on the schematic. The slow and fast corners were
 not run.
+
+Two diagnostic pairs of runs at tt took copies of those decks and removed one group of extracted wiring capacitors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted netlist
+     - Slow mode nonlinearity (%)
+     - Slow mode eps
+     - Fast mode nonlinearity (%)
+     - Fast mode eps
+   * - whole
+     - 0.165
+     - +0.017
+     - 0.239
+     - -0.022
+   * - without the stage sources' wiring
+     - 0.128
+     - +0.013
+     - 0.196
+     - -0.017
+   * - without the ring nodes' wiring
+     - 0.187
+     - +0.019
+     - 0.174
+     - -0.015
+
+The wiring on the stage sources raises the nonlinearity in both modes. The node wiring lowers it in slow mode and
+raises it in fast mode. Each diagnostic run took 9.2 to 12.9 CPU-minutes.
