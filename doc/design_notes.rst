@@ -281,3 +281,43 @@ nothing else changed, every sample was good. The cell now has those names; the f
 then gave no bad word, missing or spurious pulse in either mode, with worst width errors of 0.078 (slow mode) and
 0.257 levels (fast mode). The case check that found it now covers every cell: no subcircuit has two nets whose names
 differ only in case.
+
+Ring 1 node tracks coupled to each other
+----------------------------------------
+
+In the first drawn ring 1 the seven node tracks ran side by side on Metal4 at 0.8 um pitch across the whole stage
+row. Each node coupled about 15 fF to each track beside it, which is a node of opposite swing, and N0 and N6 at the
+edges of the band had one neighbour instead of two, so their wiring was 36 fF against 43.5 fF on the others. The
+node tracks are now 1.8 um apart with a VSS shield between every two and at both edges. The extraction gives
+41.3 to 41.5 fF on every node, 37 fF of it to VSS and about 1.1 fF to each other node.
+
+Ring 1 schematic wire loads fail LVS
+------------------------------------
+
+cells/ring1.spice carried estimated wire loads (3 fF on PB, 1 fF on each stage source) as ideal capacitors, and the
+layout-versus-schematic check refuses ideal elements. They were removed when the ring was drawn, and the drawn
+ring's own extraction stands for them.
+
+Tuning bench probe inside ring 1
+--------------------------------
+
+The tuning bench printed the saturation margin of ring 1's bias leg through the instance name xbias_leg. The
+extracted netlist numbers its devices, so the probe was an ngspice error that voids the run. The probe was removed,
+and the bench probes only the bias cell, which stays a schematic.
+
+Via stack pads under the minimum metal area
+-------------------------------------------
+
+The kit's via_stack cell draws 0.29 by 0.2 um pads on the layers between its bottom and top metals, under the
+0.144 um2 minimum metal area, and the first drawn ring 1 had 44 such pads on Metal2 and one each on Metal3 and
+Metal4. layout/ring1.py adds a 0.3 by 0.5 um pad on every middle layer of each stack.
+
+Extracted ring 1 less linear than its schematic
+-----------------------------------------------
+
+At tt the extracted ring 1 gave a tuning nonlinearity of 0.165% (slow mode) and 0.239% (fast mode) against 0.149%
+and 0.141% on the schematic. The common-centroid rows put each stage's two starve units at mirrored places across
+the row, so the stage sources carry 12 to 29 fF of Metal2 track where the schematic estimated 1 fF. With that wiring
+taken out of the extracted netlist the figures were 0.128% and 0.196%, and with the node wiring taken out instead
+0.187% and 0.174% (Ring 1 layout, Checks). No fix is drawn yet. Shorter source tracks (each stage's units next to
+its switches, at the cost of gradient matching) or a lower source capacitance are the levers.
