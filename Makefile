@@ -51,8 +51,15 @@ mismatch: logic
 	python3 -m thirlo.mismatch collect channel
 	python3 -m thirlo.mismatch table doc/mismatch.rst
 
+# the configurations run side by side, each into its own log, printed when all have ended
 signoff: logic layout
-	for configuration in $(SIGNED); do signoff run $$configuration || exit 1; done
+	mkdir -p build/check
+	pids=""; for configuration in $(SIGNED); do \
+	  signoff run $$configuration > build/check/$$(basename $$configuration .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for configuration in $(SIGNED); do cat build/check/$$(basename $$configuration .toml).log; done; \
+	exit $$status
 
 check: test signoff
 
