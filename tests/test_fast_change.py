@@ -4,21 +4,11 @@ import pytest
 from thirlo import fast_change, measure
 from thirlo.measure import MeasureError
 
-VDD = 1.2
+from rings import VDD, ring_from_phase
+
 UP = 20e-6
 DOWN = 26e-6
 STOP = 40e-6
-
-
-def ring_from_phase(phase):
-    """Seven nodes, each a clipped triangle around its crossings, for a phase in levels."""
-    nodes = []
-    for i in range(measure.STAGES):
-        rising = i if i % 2 == 0 else i + measure.STAGES
-        position = np.mod(phase - rising + 3.5, measure.LEVELS)
-        shape = np.clip(np.minimum(position, measure.STAGES * 2 - position) - 3.5 + 0.5, 0.0, 1.0)
-        nodes.append(VDD * shape)
-    return np.array(nodes)
 
 
 def record(delay1, delay2, slow=1e6, fast=4e6):

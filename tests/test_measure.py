@@ -4,19 +4,12 @@ import pytest
 from thirlo import measure
 from thirlo.measure import MeasureError
 
-VDD = 1.2
+from rings import VDD, ring_from_phase
 
 
 def smooth_ring(time, frequency):
-    """Rings with finite edges: each node a clipped triangle around its crossings."""
-    phase = time * frequency * measure.LEVELS
-    nodes = []
-    for i in range(measure.STAGES):
-        rising = i if i % 2 == 0 else i + measure.STAGES
-        position = np.mod(phase - rising + 3.5, measure.LEVELS)
-        shape = np.clip(np.minimum(position, measure.STAGES * 2 - position) - 3.5 + 0.5, 0.0, 1.0)
-        nodes.append(VDD * shape)
-    return np.array(nodes)
+    """Rings with finite edges at a constant frequency."""
+    return ring_from_phase(time * frequency * measure.LEVELS)
 
 
 # crossing times
