@@ -32,15 +32,17 @@ Thirlo ring 1 tuning against the input current
 .csparam step={1/(20*fclk)}
 
 * supply, mode and reference
+* the reference and the photodiode start with the supply. Drawn from an unpowered
+* chip, -FS pulled IIN to about -0.8 V and the operating point failed at the slow corner.
 Vdd VDD 0 PWL(0 0 1u {vdd})
 Vss VSS 0 0
 Vfast FAST 0 PWL(0 0 1u {fast*vdd})
-Iref IREF 0 dc 1u
+Iref IREF 0 PWL(0 0 1u 1u)
 Rref IREF 0 100Meg
 Cref IREF 0 1p
 
 * photodiode, stepped over +-full scale
-Ipd 0 IIN PWL(0 {-full}
+Ipd 0 IIN PWL(0 0 1u {-full}
 + {end0} {-full} {end0+edge} {-0.75*full}
 + {end1} {-0.75*full} {end1+edge} {-0.50*full}
 + {end2} {-0.50*full} {end2+edge} {-0.25*full}
@@ -84,11 +86,16 @@ set wr_singlescale
 set wr_vecnames
 wrdata tuning_nodes.txt v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(mark)
 
-* saturation margins at +full scale, at the end of the run
+* saturation margins at +full scale, at the end of the run. The switched
+* reference units are open in fast mode, so their margins apply to slow mode only.
 let margin = 1000*(abs(@n.xbias.xref_main0.nsg13_lv_pmos[vds]) - abs(@n.xbias.xref_main0.nsg13_lv_pmos[vdss]))
 echo "margin_ref_main_mv = $&margin"
 let margin = 1000*(abs(@n.xbias.xref_cascode0.nsg13_lv_pmos[vds]) - abs(@n.xbias.xref_cascode0.nsg13_lv_pmos[vdss]))
 echo "margin_ref_cascode_mv = $&margin"
+let margin = 1000*(abs(@n.xbias.xref_main1.nsg13_lv_pmos[vds]) - abs(@n.xbias.xref_main1.nsg13_lv_pmos[vdss]))
+echo "margin_ref_switched_main_mv = $&margin"
+let margin = 1000*(abs(@n.xbias.xref_cascode1.nsg13_lv_pmos[vds]) - abs(@n.xbias.xref_cascode1.nsg13_lv_pmos[vdss]))
+echo "margin_ref_switched_cascode_mv = $&margin"
 let margin = 1000*(abs(@n.xbias.xr1_main0.nsg13_lv_pmos[vds]) - abs(@n.xbias.xr1_main0.nsg13_lv_pmos[vdss]))
 echo "margin_r1_main_mv = $&margin"
 let margin = 1000*(abs(@n.xbias.xr1_cascode0.nsg13_lv_pmos[vds]) - abs(@n.xbias.xr1_cascode0.nsg13_lv_pmos[vdss]))

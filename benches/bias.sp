@@ -1,0 +1,85 @@
+Thirlo bias bank margins and output currents at +full scale
+.param fast=0
+.param full={1e-6*(1+3*fast)}
+
+* supply, mode and reference
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+Vfast FAST 0 {fast*vdd}
+Iref IREF 0 dc 1u
+Rref IREF 0 100Meg
+Cref IREF 0 1p
+
+* photodiode at +full scale
+Ipd 0 IIN dc {full}
+Rpd IIN 0 1G
+Cpd IIN 0 2p
+
+* loads as in the channel, pulse and dither steered into ring 2
+Xbias IREF FAST ir1 il PMATCH PCASC VDD VSS bias
+Vir1 ir1 IIN 0
+Vil il RING2_IN 0
+Xring1 IIN N10 N11 N12 N13 N14 N15 N16 VDD VSS ring1
+Xdac VDD VDD PMATCH PCASC dac_out VDD VSS dac
+Vdac dac_out RING2_IN 0
+Xring2 RING2_IN N20 N21 N22 N23 N24 N25 N26 VDD VSS ring2
+
+.options reltol=1e-5 klu
+
+.control
+set num_threads=1
+op
+
+let current = 1e6*i(vir1)
+echo "ir1_ua = $&current"
+let current = 1e6*i(vil)
+echo "il_ua = $&current"
+let current = 1e6*i(vdac)
+echo "dac_ua = $&current"
+let current = 1e6*i(vdd)
+echo "supply_ua = $&current"
+
+* saturation margins, main and cascode of every cascoded leg
+let margin = 1000*(abs(@n.xbias.xref_main0.nsg13_lv_pmos[vds]) - abs(@n.xbias.xref_main0.nsg13_lv_pmos[vdss]))
+echo "margin_ref_main0_mv = $&margin"
+let margin = 1000*(abs(@n.xbias.xref_cascode0.nsg13_lv_pmos[vds]) - abs(@n.xbias.xref_cascode0.nsg13_lv_pmos[vdss]))
+echo "margin_ref_cascode0_mv = $&margin"
+let margin = 1000*(abs(@n.xbias.xref_main1.nsg13_lv_pmos[vds]) - abs(@n.xbias.xref_main1.nsg13_lv_pmos[vdss]))
+echo "margin_ref_main1_mv = $&margin"
+let margin = 1000*(abs(@n.xbias.xref_cascode1.nsg13_lv_pmos[vds]) - abs(@n.xbias.xref_cascode1.nsg13_lv_pmos[vdss]))
+echo "margin_ref_cascode1_mv = $&margin"
+let margin = 1000*(abs(@n.xbias.xr1_main0.nsg13_lv_pmos[vds]) - abs(@n.xbias.xr1_main0.nsg13_lv_pmos[vdss]))
+echo "margin_r1_main0_mv = $&margin"
+let margin = 1000*(abs(@n.xbias.xr1_cascode0.nsg13_lv_pmos[vds]) - abs(@n.xbias.xr1_cascode0.nsg13_lv_pmos[vdss]))
+echo "margin_r1_cascode0_mv = $&margin"
+let margin = 1000*(abs(@n.xbias.xil_main0.nsg13_lv_pmos[vds]) - abs(@n.xbias.xil_main0.nsg13_lv_pmos[vdss]))
+echo "margin_il_main0_mv = $&margin"
+let margin = 1000*(abs(@n.xbias.xil_cascode0.nsg13_lv_pmos[vds]) - abs(@n.xbias.xil_cascode0.nsg13_lv_pmos[vdss]))
+echo "margin_il_cascode0_mv = $&margin"
+let margin = 1000*(abs(@n.xbias.xmatch_main0.nsg13_lv_pmos[vds]) - abs(@n.xbias.xmatch_main0.nsg13_lv_pmos[vdss]))
+echo "margin_match_main0_mv = $&margin"
+let margin = 1000*(abs(@n.xbias.xmatch_cascode0.nsg13_lv_pmos[vds]) - abs(@n.xbias.xmatch_cascode0.nsg13_lv_pmos[vdss]))
+echo "margin_match_cascode0_mv = $&margin"
+
+* uncascoded legs of the gate lines
+let margin = 1000*(abs(@n.xbias.xcopy_main0.nsg13_lv_pmos[vds]) - abs(@n.xbias.xcopy_main0.nsg13_lv_pmos[vdss]))
+echo "margin_copy_main_mv = $&margin"
+let margin = 1000*(abs(@n.xbias.xcopy_sink.nsg13_lv_nmos[vds]) - abs(@n.xbias.xcopy_sink.nsg13_lv_nmos[vdss]))
+echo "margin_copy_sink_mv = $&margin"
+let margin = 1000*(abs(@n.xbias.xcascode_sink.nsg13_lv_nmos[vds]) - abs(@n.xbias.xcascode_sink.nsg13_lv_nmos[vdss]))
+echo "margin_cascode_sink_mv = $&margin"
+
+* dac legs, steered on
+let margin = 1000*(abs(@n.xdac.xme1.nsg13_lv_pmos[vds]) - abs(@n.xdac.xme1.nsg13_lv_pmos[vdss]))
+echo "margin_dac_e_main_mv = $&margin"
+let margin = 1000*(abs(@n.xdac.xce_on.nsg13_lv_pmos[vds]) - abs(@n.xdac.xce_on.nsg13_lv_pmos[vdss]))
+echo "margin_dac_e_cascode_mv = $&margin"
+let margin = 1000*(abs(@n.xdac.xmd1.nsg13_lv_pmos[vds]) - abs(@n.xdac.xmd1.nsg13_lv_pmos[vdss]))
+echo "margin_dac_d_main_mv = $&margin"
+let margin = 1000*(abs(@n.xdac.xcd_on.nsg13_lv_pmos[vds]) - abs(@n.xdac.xcd_on.nsg13_lv_pmos[vdss]))
+echo "margin_dac_d_cascode_mv = $&margin"
+
+let margin = 1000*(abs(@n.xring1.xbias_leg.nsg13_lv_nmos[vds]) - abs(@n.xring1.xbias_leg.nsg13_lv_nmos[vdss]))
+echo "margin_ring1_bias_leg_mv = $&margin"
+.endc
+.end
