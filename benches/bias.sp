@@ -36,49 +36,66 @@ let current = 1e6*i(vil)
 echo "il_ua = $&current"
 let current = 1e6*i(vdac)
 echo "dac_ua = $&current"
-let current = 1e6*i(vdd)
-echo "supply_ua = $&current"
 
-* saturation margins, main and cascode of every cascoded leg
+* saturation margins, main and cascode of every cascoded leg. A failed let keeps
+* the old value, so each margin is cleared first.
+unlet margin
 let margin = 1000*(abs(@n.xbias.xref_main0.nsg13_lv_pmos[vds]) - abs(@n.xbias.xref_main0.nsg13_lv_pmos[vdss]))
 echo "margin_ref_main0_mv = $&margin"
+unlet margin
 let margin = 1000*(abs(@n.xbias.xref_cascode0.nsg13_lv_pmos[vds]) - abs(@n.xbias.xref_cascode0.nsg13_lv_pmos[vdss]))
 echo "margin_ref_cascode0_mv = $&margin"
+unlet margin
 let margin = 1000*(abs(@n.xbias.xref_main1.nsg13_lv_pmos[vds]) - abs(@n.xbias.xref_main1.nsg13_lv_pmos[vdss]))
 echo "margin_ref_main1_mv = $&margin"
+unlet margin
 let margin = 1000*(abs(@n.xbias.xref_cascode1.nsg13_lv_pmos[vds]) - abs(@n.xbias.xref_cascode1.nsg13_lv_pmos[vdss]))
 echo "margin_ref_cascode1_mv = $&margin"
+unlet margin
 let margin = 1000*(abs(@n.xbias.xr1_main0.nsg13_lv_pmos[vds]) - abs(@n.xbias.xr1_main0.nsg13_lv_pmos[vdss]))
 echo "margin_r1_main0_mv = $&margin"
+unlet margin
 let margin = 1000*(abs(@n.xbias.xr1_cascode0.nsg13_lv_pmos[vds]) - abs(@n.xbias.xr1_cascode0.nsg13_lv_pmos[vdss]))
 echo "margin_r1_cascode0_mv = $&margin"
+unlet margin
 let margin = 1000*(abs(@n.xbias.xil_main0.nsg13_lv_pmos[vds]) - abs(@n.xbias.xil_main0.nsg13_lv_pmos[vdss]))
 echo "margin_il_main0_mv = $&margin"
+unlet margin
 let margin = 1000*(abs(@n.xbias.xil_cascode0.nsg13_lv_pmos[vds]) - abs(@n.xbias.xil_cascode0.nsg13_lv_pmos[vdss]))
 echo "margin_il_cascode0_mv = $&margin"
+unlet margin
 let margin = 1000*(abs(@n.xbias.xmatch_main0.nsg13_lv_pmos[vds]) - abs(@n.xbias.xmatch_main0.nsg13_lv_pmos[vdss]))
 echo "margin_match_main0_mv = $&margin"
+unlet margin
 let margin = 1000*(abs(@n.xbias.xmatch_cascode0.nsg13_lv_pmos[vds]) - abs(@n.xbias.xmatch_cascode0.nsg13_lv_pmos[vdss]))
 echo "margin_match_cascode0_mv = $&margin"
 
 * uncascoded legs of the gate lines
+unlet margin
 let margin = 1000*(abs(@n.xbias.xcopy_main0.nsg13_lv_pmos[vds]) - abs(@n.xbias.xcopy_main0.nsg13_lv_pmos[vdss]))
 echo "margin_copy_main_mv = $&margin"
+unlet margin
 let margin = 1000*(abs(@n.xbias.xcopy_sink.nsg13_lv_nmos[vds]) - abs(@n.xbias.xcopy_sink.nsg13_lv_nmos[vdss]))
 echo "margin_copy_sink_mv = $&margin"
+unlet margin
 let margin = 1000*(abs(@n.xbias.xcascode_sink.nsg13_lv_nmos[vds]) - abs(@n.xbias.xcascode_sink.nsg13_lv_nmos[vdss]))
 echo "margin_cascode_sink_mv = $&margin"
 
 * dac legs, steered on
+unlet margin
 let margin = 1000*(abs(@n.xdac.xme1.nsg13_lv_pmos[vds]) - abs(@n.xdac.xme1.nsg13_lv_pmos[vdss]))
 echo "margin_dac_e_main_mv = $&margin"
-let margin = 1000*(abs(@n.xdac.xce_on.nsg13_lv_pmos[vds]) - abs(@n.xdac.xce_on.nsg13_lv_pmos[vdss]))
+unlet margin
+let margin = 1000*(abs(@n.xdac.xce_on1.nsg13_lv_pmos[vds]) - abs(@n.xdac.xce_on1.nsg13_lv_pmos[vdss]))
 echo "margin_dac_e_cascode_mv = $&margin"
+unlet margin
 let margin = 1000*(abs(@n.xdac.xmd1.nsg13_lv_pmos[vds]) - abs(@n.xdac.xmd1.nsg13_lv_pmos[vdss]))
 echo "margin_dac_d_main_mv = $&margin"
-let margin = 1000*(abs(@n.xdac.xcd_on.nsg13_lv_pmos[vds]) - abs(@n.xdac.xcd_on.nsg13_lv_pmos[vdss]))
+unlet margin
+let margin = 1000*(abs(@n.xdac.xcd_on1.nsg13_lv_pmos[vds]) - abs(@n.xdac.xcd_on1.nsg13_lv_pmos[vdss]))
 echo "margin_dac_d_cascode_mv = $&margin"
 
+unlet margin
 let margin = 1000*(abs(@n.xring1.xbias_leg.nsg13_lv_nmos[vds]) - abs(@n.xring1.xbias_leg.nsg13_lv_nmos[vdss]))
 echo "margin_ring1_bias_leg_mv = $&margin"
 .endc

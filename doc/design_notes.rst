@@ -280,3 +280,61 @@ diagnostic copy of the slow-corner first-stage run, slow mode, with the storage 
 nothing else changed, every sample was good (no bad word, missing or spurious pulse, worst width error 0.078 levels).
 The cell itself is not changed yet, because the change has not been through a whole signoff run; the slow corner's
 first-stage and channel rows stay on signoff/pending until it has.
+
+Tuning operating point through the transient fallback
+-----------------------------------------------------
+
+The tuning bench's operating point is taken at time zero, with the supply at 0 V while the reference source drew 1 uA
+out of IREF and the photodiode source drew -FS out of IIN. With no supply, IIN went to about -0.8 V through the drain
+junctions of ring 1's diode, and at the slow corner Newton, gmin stepping and source stepping all failed. ngspice fell
+back to a transient operating point, which in fast mode also stopped with "timestep too small". An operating point of
+the same deck with only the photodiode source at zero converged by Newton alone at every corner in both modes, and the
+powered bias bench converges with gmin stepping. Both bench sources now start at zero and ramp with the supply over the
+first microsecond, and the operating point is found directly at every corner. The measurement starts after the settle
+time of at least 12 us, so the ramp does not enter it.
+
+I_E cascode wider than its units
+--------------------------------
+
+The dac's I_E cascode was one device of w = 20 um for its five units. At the same current density it needed 28 mV more
+gate drive than the matched diode's w = 4 um cascode units, so the I_E units sat 28 mV nearer triode than the I_D units
+and the matched diode, 11 to 35 mV from it in slow mode. Both steering cascodes are now separate w = 4 um units, one a
+unit as on the matched diode. The I_E units' margin now equals the I_D units', and I_E + I_D rose by 0.1% to 0.5%.
+
+Bias diode legs short of saturation margin
+------------------------------------------
+
+At the fast corner the reference cascode was 60 mV (slow mode) and 91 mV (fast mode) into triode, and the matched
+diode's cascode had 36 to 43 mV of margin, against the bias bank's 50 mV rule. Both legs are cascoded diodes, so the
+main's and the cascode's margins add up to the main's source-gate voltage less both saturation voltages. At ff and 85 C
+the units' source-gate voltage is lowest, and that sum is 5 mV for the reference leg in slow mode (44 mV in fast mode)
+and 77 to 80 mV for the matched diode in slow mode, so no cascode bias gives both devices 50 mV. The sum is at least
+135 mV at tt and 242 mV at the slow corner. What was tried, from bias bench operating points (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - reference cascode w = 12 um or 30 um, l = 0.5 um
+     - margin sum at the fast corner, slow mode, 9 and 11 mV (5 mV as built). The split moves, the sum does not.
+   * - reference cascode w = 6 um, l = 0.13 um
+     - sum -13 mV
+   * - reference cascode bulk on its source
+     - sum 4 mV
+   * - all w = 6 um mirror units at w = 4 um, l = 12 um or l = 24 um
+     - sum 78 mV or 112 mV. With l = 24 um, the matched units at l = 32 um and a cascode gate diode of w = 1 um,
+       l = 20 um, IR1 fell by up to 3% and I_E + I_D by 6% to 8% in fast mode, the matched cascode kept 9 to
+       19 mV at ff and 85 C, and the IL and I_D cascodes 27 and 0 mV at ss, 85 C, 1.08 V in fast mode.
+   * - PMOS source follower from the reference drain to the gate line (w = 4 um, l = 1 um), biased by one unit
+     - reference cascode 177 mV or more at every corner and IR1 within 0.6%, but IREF at 0.11 V at the slow corner in
+       fast mode. The same follower on the matched diode lowered the copy sink's drain and cut I_E + I_D by 13% at tt
+       and 29% at the slow corner.
+   * - the same follower at w = 8 um, l = 0.5 um, biased by a device of a twelfth of a unit's w/l
+     - IREF at 0.22 V at the slow corner, but the reference cascode kept only 35 mV at the fast corner in slow mode,
+       because the follower's shift falls with its threshold at ff and 85 C.
+
+The margin is not recovered yet and bias_margin stays on signoff/pending. Keeping the output currents, it needs more
+source-gate voltage in the diode legs (longer mirror units, with a cascode gate leg that tracks them across both modes)
+or a level shift between each diode's cascode drain and its gate line, which adds a feedback loop whose stability must
+be shown.

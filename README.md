@@ -147,9 +147,9 @@ Single benches at tt: `make channel`, `make first-stage`, `make ring2` and `make
 | folder | contents |
 |---|---|
 | cells | one SPICE subcircuit a block; detector, errext, sampler and thirlo are parents included by the benches |
-| benches | the ngspice decks tuning, first_stage, ring2 and channel, and the solver settings they share (solver.inc) |
+| benches | the ngspice decks tuning, first_stage, ring2, channel and bias (mirror margins, no row), and the solver settings they share (solver.inc) |
 | rtl, tb | the logic, its logging wrapper, the replay bench that runs it on a channel run's words, and its unit bench |
 | thirlo | Python measurement code (numpy, scipy) run after each bench |
 | tests | pytest; tests/cases for own inputs, tests/faults for deliberate-bug patches |
 | signoff | thirlo.toml, the copied limits, pending |
-| doc | design review table, design notes, tuning plot |
+| doc | design review table, design notes, bias bank margins, tuning plot |
