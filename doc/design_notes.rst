@@ -287,11 +287,12 @@ Tuning operating point through the transient fallback
 The tuning bench's operating point is taken at time zero, with the supply at 0 V while the reference source drew 1 uA
 out of IREF and the photodiode source drew -FS out of IIN. With no supply, IIN went to about -0.8 V through the drain
 junctions of ring 1's diode, and at the slow corner Newton, gmin stepping and source stepping all failed. ngspice fell
-back to a transient operating point, which in fast mode also stopped with "timestep too small". An operating point of
-the same deck with only the photodiode source at zero converged by Newton alone at every corner in both modes, and the
-powered bias bench converges with gmin stepping. Both bench sources now start at zero and ramp with the supply over the
-first microsecond, and the operating point is found directly at every corner. The measurement starts after the settle
-time of at least 12 us, so the ramp does not enter it.
+back to a transient operating point, and in an operating-point-only copy of the deck that fallback also stopped in fast
+mode with "timestep too small". An operating point of the same deck with only the photodiode source at zero converged by
+Newton alone at every corner in both modes, and the powered bias bench converges with gmin stepping. Both bench sources
+now start at zero and ramp with the supply over the first microsecond, as in the first-stage and channel benches, and
+the operating point is found directly at every corner. The measurement starts after the settle time of at least 12 us,
+so the ramp does not enter it.
 
 I_E cascode wider than its units
 --------------------------------
@@ -326,6 +327,11 @@ and 77 to 80 mV for the matched diode in slow mode, so no cascode bias gives bot
      - sum 78 mV or 112 mV. With l = 24 um, the matched units at l = 32 um and a cascode gate diode of w = 1 um,
        l = 20 um, IR1 fell by up to 3% and I_E + I_D by 6% to 8% in fast mode, the matched cascode kept 9 to
        19 mV at ff and 85 C, and the IL and I_D cascodes 27 and 0 mV at ss, 85 C, 1.08 V in fast mode.
+   * - the w = 6 um mirror units as sg13_hv_pmos, same size
+     - reference cascode 253 mV or more, every reference, IR1 and IL device 51 mV or more at every corner, IR1 within
+       0.7% and I_E + I_D 1.6% to 3.6% lower (through the copy unit), but IREF at 0.16 V at the slow corner in fast
+       mode (0.58 V as built). The thick-oxide units' matching and flicker noise were not checked. Matched units of
+       sg13_hv_pmos pulled PMATCH down, the copy sink went into triode in fast mode and I_E + I_D fell by up to 44%.
    * - PMOS source follower from the reference drain to the gate line (w = 4 um, l = 1 um), biased by one unit
      - reference cascode 177 mV or more at every corner and IR1 within 0.6%, but IREF at 0.11 V at the slow corner in
        fast mode. The same follower on the matched diode lowered the copy sink's drain and cut I_E + I_D by 13% at tt
@@ -335,6 +341,6 @@ and 77 to 80 mV for the matched diode in slow mode, so no cascode bias gives bot
        because the follower's shift falls with its threshold at ff and 85 C.
 
 The margin is not recovered yet and bias_margin stays on signoff/pending. Keeping the output currents, it needs more
-source-gate voltage in the diode legs (longer mirror units, with a cascode gate leg that tracks them across both modes)
-or a level shift between each diode's cascode drain and its gate line, which adds a feedback loop whose stability must
-be shown.
+source-gate voltage in the diode legs (longer mirror units, with a cascode gate leg that tracks them across both modes,
+or higher-threshold units) or a level shift between each diode's cascode drain and its gate line, which adds a feedback
+loop whose stability must be shown.
