@@ -300,7 +300,45 @@ I_E cascode wider than its units
 The dac's I_E cascode was one device of w = 20 um for its five units. At the same current density it needed 28 mV more
 gate drive than the matched diode's w = 4 um cascode units, so the I_E units sat 28 mV nearer triode than the I_D units
 and the matched diode, 11 to 35 mV from it in slow mode. Both steering cascodes are now separate w = 4 um units, one a
-unit as on the matched diode. The I_E units' margin now equals the I_D units', and I_E + I_D rose by 0.1% to 0.5%.
+unit as on the matched diode. The I_E units' margin now equals the I_D units', and I_E + I_D rose by 0.1% to 0.5%. The
+ring 2 bench's fit residual (levels rms) moved as follows, and its pulse gain at tt in fast mode rose by 4%, more than
+the DC currents:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mode
+     - One w = 20 um device
+     - Five w = 4 um units
+   * - tt
+     - slow
+     - 0.088
+     - 0.093
+   * - tt
+     - fast
+     - 0.083
+     - 0.123
+   * - slow
+     - slow
+     - 0.103
+     - 0.092
+   * - slow
+     - fast
+     - 0.111
+     - 0.104
+   * - fast
+     - slow
+     - 0.081
+     - 0.089
+   * - fast
+     - fast
+     - 0.127
+     - 0.121
+
+The tt fast-mode run now has less room to the channel's 0.15. All figures are from the schematic. The single device's
+figures at the slow and fast corners are from the signoff run given in the README, the rest from ring 2 bench runs of
+one corner each.
 
 Bias diode legs short of saturation margin
 ------------------------------------------
