@@ -16,12 +16,9 @@ Rpd IIN 0 1G
 Cpd IIN 0 2p
 
 * loads as in the channel, pulse and dither steered into ring 2
-Xbias IREF FAST ir1 il PMATCH PCASC VDD VSS bias
-Vir1 ir1 IIN 0
-Vil il RING2_IN 0
+Xbias IREF FAST IIN RING2_IN PMATCH PCASC VDD VSS bias
 Xring1 IIN N10 N11 N12 N13 N14 N15 N16 VDD VSS ring1
-Xdac VDD VDD PMATCH PCASC dac_out VDD VSS dac
-Vdac dac_out RING2_IN 0
+Xdac VDD VDD PMATCH PCASC RING2_IN VDD VSS dac
 Xring2 RING2_IN N20 N21 N22 N23 N24 N25 N26 VDD VSS ring2
 
 .options reltol=1e-5 klu
@@ -30,11 +27,36 @@ Xring2 RING2_IN N20 N21 N22 N23 N24 N25 N26 VDD VSS ring2
 set num_threads=1
 op
 
-let current = 1e6*i(vir1)
+* output currents, summed over the cascode units
+let current = 0
+let current = current + abs(@n.xbias.xr1_cascode0.nsg13_lv_pmos[ids])
+let current = current + abs(@n.xbias.xr1_cascode1.nsg13_lv_pmos[ids])
+let current = current + abs(@n.xbias.xr1_cascode2.nsg13_lv_pmos[ids])
+let current = current + abs(@n.xbias.xr1_cascode3.nsg13_lv_pmos[ids])
+let current = current + abs(@n.xbias.xr1_cascode4.nsg13_lv_pmos[ids])
+let current = current + abs(@n.xbias.xr1_cascode5.nsg13_lv_pmos[ids])
+let current = current + abs(@n.xbias.xr1_cascode6.nsg13_lv_pmos[ids])
+let current = current + abs(@n.xbias.xr1_cascode7.nsg13_lv_pmos[ids])
+let current = current + abs(@n.xbias.xr1_cascode8.nsg13_lv_pmos[ids])
+let current = current + abs(@n.xbias.xr1_cascode9.nsg13_lv_pmos[ids])
+let current = current + abs(@n.xbias.xr1_cascode10.nsg13_lv_pmos[ids])
+let current = current + abs(@n.xbias.xr1_cascode11.nsg13_lv_pmos[ids])
+let current = 1e6*current
 echo "ir1_ua = $&current"
-let current = 1e6*i(vil)
+let current = 0
+let current = current + abs(@n.xbias.xil_cascode0.nsg13_lv_pmos[ids])
+let current = current + abs(@n.xbias.xil_cascode1.nsg13_lv_pmos[ids])
+let current = 1e6*current
 echo "il_ua = $&current"
-let current = 1e6*i(vdac)
+let current = 0
+let current = current + abs(@n.xdac.xce_on1.nsg13_lv_pmos[ids])
+let current = current + abs(@n.xdac.xce_on2.nsg13_lv_pmos[ids])
+let current = current + abs(@n.xdac.xce_on3.nsg13_lv_pmos[ids])
+let current = current + abs(@n.xdac.xce_on4.nsg13_lv_pmos[ids])
+let current = current + abs(@n.xdac.xce_on5.nsg13_lv_pmos[ids])
+let current = current + abs(@n.xdac.xcd_on1.nsg13_lv_pmos[ids])
+let current = current + abs(@n.xdac.xcd_on2.nsg13_lv_pmos[ids])
+let current = 1e6*current
 echo "dac_ua = $&current"
 
 * saturation margins, main and cascode of every cascoded leg. A failed let keeps
