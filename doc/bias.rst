@@ -69,7 +69,7 @@ voltages that load the bias. The bench runs at the locked corners through ``sign
 --corner X``, and at the crossed corners from copies of its run folder with the corner lines changed. No resistor or
 capacitor lies in the DC path, so tt with the resistor and capacitor corners at wcs or bcs gives exactly the tt figures,
 and those two columns are left out. At the slow and fast corners the tuning bench's margins at the end of its transient
-agree with these within 2 mV for the reference, IR1 and matched legs (its IL load is a stand-in diode).
+agree with these within 3 mV for the reference, IR1 and matched legs (its IL load is a stand-in diode).
 
 Each leg must keep 50 mV. The figures below are in mV, at +FS, from the schematic.
 
