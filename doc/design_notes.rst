@@ -55,9 +55,134 @@ run at tt unless noted:
        +0.066 in fast mode.
 
 The measured nonlinearity is about ten times eps in percent, not eps h / 7 as the budget in the architecture
-(Budgets) assumes, so the limit needs |eps| below about 0.011. The slow corner bends one way (eps -0.04 to -0.06) and
-the fast corner the other (+0.07 in fast mode), which no unit size cancels. The next attempt cuts the starve mirrors'
-output conductance with cascoded starve devices (or self-cascoded diode and starve units) instead of resizing units.
+(Budgets) assumes, so the limit needs eps within about 0.011 of zero. The slow corner bends one way (eps -0.04 to -0.06) and
+the fast corner the other (+0.07 in fast mode), which no unit size cancels.
+
+Most of the bend is in the ring's core, and it comes from the switches' thresholds. A stage's output starts to move
+only when its input has crossed the threshold of one switch at the stage current, and that threshold moves by about
+n Ut (in moderate inversion more) for every e-fold of current. Which switch decides depends on the supply against
+the sum Vsum of the NMOS and PMOS switches' gate voltages at the stage current:
+
+- Above it (fast corner), both switches conduct during a transition and the output waits for the opposing switch to
+  let go. The input travels 2 VDD - Vsum per stage, more current shortens the travel, and eps is positive.
+- Below it (slow corner, 1.08 V and -20 C), neither conducts for part of the input swing and the output waits for
+  its own switch to turn on. The input travels Vsum, more current lengthens the travel, and eps is negative.
+
+So the sign follows the corner, and the size is about n Ut over the travel, 0.02 to 0.06. The evidence comes from a
+diagnostic deck with one ring whose starve pairs are ideal currents of half the diode current (50 mV soft
+compliance), stepped over five inputs of +-FS. Its eps in fast mode, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core change
+     - slow corner
+     - fast corner
+   * - none
+     - -0.050
+     - +0.057
+   * - ideal capacitor for each cap_cmim
+     - -0.050
+     - +0.057
+   * - switch junction areas zero
+     - -0.050
+     - +0.057
+   * - 20 fF on every stage source
+     - -0.054
+     - +0.063
+   * - temperature 85 C (slow corner), 27 C (fast corner)
+     - -0.047
+     - +0.052
+   * - supply 1.32 V (slow corner), 1.08 V (fast corner)
+     - +0.001
+     - +0.052
+   * - switches four times wider
+     - -0.022
+     - +0.035
+   * - PMOS starve current 1.3 times the NMOS one
+     - -0.052
+     - +0.053
+
+The kit's cap_cmim model is a linear capacitor, and the switch junctions are a few femtofarads against 0.36 pF, so
+neither bends the tuning. Source-node charge sharing adds about a tenth. Leakage only offsets the frequency, which a
+best-fit line removes, and a hot slow corner bends as much as a cold one. The supply decides, and eps changes sign
+at about 1.31 V at the slow corner, 1.14 V at tt and 0.95 V at the fast corner. With the switches four times wider the
+core alone reaches the weak-inversion floor of about n Ut over the travel. No single sizing holds every corner at
+its crossing, because the crossing moves by 0.36 V across the corners and eps moves by 0.3 to 0.4 per volt near it.
+Ring 1 as built adds the starve mirrors' bend (their current falls from 1.09 to 1.05 of the diode's half as the
+diode current doubles from 3 to 6 uA at tt) on top of the core's.
+
+Attempts 4 to 6 below are measured with the same deck but with ring 1 as built (starve mirrors fed by an ideal
+current into IIN), which reproduces the tuning bench's eps within 0.001 at every corner. Figures are eps, schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - slow, fast mode
+     - slow, slow mode
+     - tt, fast mode
+     - tt, slow mode
+     - fast, fast mode
+     - fast, slow mode
+   * - as built
+     - none
+     - -0.065
+     - -0.039
+     - -0.011
+     - +0.015
+     - +0.066
+     - +0.017
+   * - 4
+     - switches four times wider (NMOS 4 um, PMOS 8 um)
+     - -0.034
+     - -0.007
+     - +0.040
+     - +0.014
+     - +0.065
+     - +0.007
+   * - 5
+     - PMOS bias diode w = 7 um
+     - -0.062
+     - -0.037
+     - -0.003
+     - +0.017
+     - +0.070
+     - +0.019
+   * - 6
+     - mirror units twice as wide and switches four times wider
+     - +0.002
+     - not run
+     - +0.063
+     - not run
+     - +0.060
+     - not run
+
+Attempt 4 brings slow mode to an eps within 0.014 of zero at every corner, but leaves the fast corner in fast mode where it was
+and makes tt worse. Attempt 6 balances the slow corner but moves tt to the fast corner's figure. Attempt 5 is kept
+for its interval widths (see Unequal rising and falling intervals). In the tuning bench it gives inl_pct 0.386 and
+0.691 (slow and fast mode) at the slow corner, against 0.416 and 0.725 before, and 0.198 and 0.655 at the fast
+corner, against 0.181 and 0.632, so the worst figure falls from 0.725 to 0.691. At tt it gives 0.170 and 0.065,
+against 0.149 and 0.141.
+
+The used span was not narrowed. The nonlinearity scales with the span, so bringing 0.7% to 0.1% that way needs an
+IR1 of about 21 times the full scale instead of three, some 30 uA more supply current in slow mode, where the
+specification's power row leaves about 2 uA. A fix that holds every corner keeps the ring at its crossing, for
+example with a ring supply taken from a replica of the two switches at the bias current. At the slow corner the
+crossing (1.31 V) is above the 1.08 V supply, so the switches must also get lower thresholds there (wider switches,
+as in attempt 4). That changes the architecture and has not been tried.
+
+Unequal rising and falling intervals
+------------------------------------
+
+Ring 1's intervals alternated 1.08 and 0.92 levels at tt in both modes. The core alone gives 1.03 and 0.97, and the
+rest came from the PMOS starve current, which ran 7% above the NMOS one in slow mode at tt (1.10 at 1.5 uA of diode
+current, 1.00 at 12 uA), because the bias leg's drain sits at PB (0.72 V) while the diode's sits at IIN (0.26 V).
+The PMOS bias diode is now w = 7 um against the 6 um starve units, which gives 1.015 and 0.985 in slow mode and 1.009
+and 0.991 in fast mode (tuning bench, slow corner) and 1.009 and 0.991 at tt in both modes (diagnostic deck). The
+PMOS starve current is about 14% lower, so the ring's advance at zero input falls by about 7% and its supply
+current by about 5%.
 
 Start-up counted in the first tuning segment
 --------------------------------------------

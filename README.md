@@ -108,15 +108,15 @@ Ring 1 tuning (bench tuning), slow mode / fast mode:
 
 | corner | advance at -FS | advance at +FS | advance at zero | tuning nonlinearity (% of span) | curvature eps |
 |---|---|---|---|---|---|
-| tt | 4.88 / 4.92 | 9.68 / 9.89 | 7.27 / 7.41 | 0.149 / 0.141 | +0.015 / -0.011 |
-| slow | 5.04 / 4.61 | 9.67 / 8.58 | 7.39 / 6.64 | 0.416 / 0.725 | -0.039 / -0.064 |
-| fast | 4.53 / 4.50 | 8.88 / 9.40 | 6.69 / 6.90 | 0.181 / 0.632 | +0.017 / +0.066 |
+| tt | 4.47 / 4.54 | 8.89 / 9.18 | 6.67 / 6.86 | 0.170 / 0.065 | +0.017 / -0.003 |
+| slow | 4.68 / 4.31 | 9.00 / 8.05 | 6.87 / 6.22 | 0.386 / 0.691 | -0.036 / -0.062 |
+| fast | 4.11 / 4.12 | 8.09 / 8.62 | 6.09 / 6.32 | 0.198 / 0.655 | +0.019 / +0.070 |
 
 At tt the specification's function, DC and power rows are met in both modes; the fast-mode power misses the stretch
 row of 40 uW. At the slow corner latch_r fails to set in every sample, because its storage node is its own output port
 (design notes, latch_r stores on its output node), so the slow corner has no channel figure. At the fast corner in
-slow mode the start-up takes 20.6 us against the specification's 20 us. The tuning nonlinearity misses the
-specification's 0.1% everywhere. signoff/pending lists each of these.
+slow mode the start-up takes 20.6 us against the specification's 20 us. The tuning nonlinearity meets the
+specification's 0.1% only at tt in fast mode. signoff/pending lists each of these.
 
 doc/tuning.png shows the tuning curves at tt. It is made by `make plots` (thirlo/plots.py) from the runs of the last
 signoff run.
