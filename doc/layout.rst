@@ -11,7 +11,7 @@ script.
 Floorplan
 ---------
 
-The cell is 168.5 um wide and 49.1 um high (8272 um2). From the bottom up:
+The cell is 168.5 um wide and 50.1 um high (8441 um2). From the bottom up:
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,8 @@ The cell is 168.5 um wide and 49.1 um high (8272 um2). From the bottom up:
    * - PMOS switches
      - seven w = 2 um, l = 0.13 um devices, above the NMOS switches
    * - PMOS mirror row
-     - 15 units of w = 6 um, l = 6 um and a dummy at each end, gates on one Metal1 bar (PB) below the row
+     - 14 starve units of w = 6 um, l = 6 um and the bias diode of w = 7 um in the middle, a dummy at each end, gates
+       on one Metal1 bar (PB) below the row
    * - PMOS tracks
      - Metal2 tracks for the seven PMOS stage sources
    * - well tie
@@ -94,7 +95,7 @@ The checks were run with `signoff run signoff/ring1.toml --only drc,lvs,pex` on 
    * - lvs
      - match
    * - pex
-     - 619.7 fF of wiring capacitance (ring1.wiring_fF), capacitance only
+     - 621.8 fF of wiring capacitance (ring1.wiring_fF), capacitance only
 
 Extracted wiring capacitance by net, from the same extraction:
 
