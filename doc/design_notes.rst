@@ -407,6 +407,17 @@ then gave no bad word, missing or spurious pulse in either mode, with worst widt
 0.257 levels (fast mode). The case check that found it now covers every cell: no subcircuit has two nets whose names
 differ only in case.
 
+A ring node kicked back across its threshold
+--------------------------------------------
+
+At the slow corner in slow mode the channel measurement stopped with "a requested time lies before the ring's ordered
+crossings start at 18.5 us". Ring 2's node N0 was falling through the threshold when CLKA rose, and the pulse's start
+kicked it back above the threshold for 0.1 ns: fall, rise and fall within 0.3 ns. The measurement took the three
+crossings as three boundaries, so ring 2's order broke there and every sample before it was lost. The crossings of a
+node are now read in pairs, and a pair of opposite crossings closer than 2 ns is dropped (thirlo/measure.py,
+node_crossings); a level lasts at least 20 ns in either mode. Rerun on the same records, the slow-corner slow-mode
+run gave its figures.
+
 Ring 1 node tracks coupled to each other
 ----------------------------------------
 

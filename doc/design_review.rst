@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the specification, the plan and the locked
 limits. They worked concrete cases through it and reported each fault with its failing case. A second review of the
 plan added the cases R1 to R3. The table keeps each finding, the fix as built in the first transistor-level cut, and
-the run or test that covers it. A review of that cut, with the channel rerun at tt, added the cases C1 to C8. A
-finding whose covering run is not built yet names the pending row that holds it.
+the run or test that covers it. A review of that cut, with the channel rerun at tt, added the cases C1 to C8, and
+the corner runs after it added C9 and C10. The review of the corners work added D1 to D3. A finding whose covering
+run is not built yet names the pending row that holds it.
 
 Ordinary operation
 ------------------
@@ -246,3 +247,54 @@ Review of the first cut
      - DITHER is fed through 1 kOhm and 100 fF like the clock. The schedule lives only in thirlo/logic.py, which
        writes it with the dither into build/logic/channel.inc.
      - tests/test_logic.py; channel bench (the logic's dither checked against the one the transistors got)
+   * - C9
+     - high
+     - At the slow corner latch_r never set, so the first stage was wrong in every sample in both modes. Its storage
+       node q and its output port Q are one node to SPICE, so the output inverter fought the set device.
+     - The storage nodes are named state and state_b (design notes, latch_r stores on its output node). A test reads
+       every cell and fails on two nets whose names differ only in case.
+     - tests/test_cells.py; first_stage bench at the slow corner (rows first_stage_words, first_stage_missing and
+       first_stage_spurious)
+   * - C10
+     - medium
+     - At the slow corner in slow mode a ring 2 node that CLKA kicked while it crossed the threshold crossed back and
+       again within 0.3 ns, and the channel measurement stopped on the disordered crossing.
+     - Each node's pairs of opposite crossings closer than 2 ns are dropped before the ring's order is checked; a
+       level lasts 20 ns or more.
+     - tests/test_measure.py (a kicked crossing); channel bench at the slow corner
+
+Review of the corners work
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - At the fast corner the bias bank's reference cascode was 60 to 91 mV into triode and the matched cascode had
+       36 to 43 mV of margin, against 50 mV for every cascoded leg. The dac's I_E cascode, one w = 20 um device for
+       five units, sat 11 to 35 mV from triode in slow mode.
+     - The dac's steering cascodes are now one w = 4 um unit a mirror unit, which gives I_E the I_D units' margin.
+       The reference and matched legs are cascoded diodes whose two margins share one source-gate voltage, so no
+       cascode bias meets 50 mV on both at ff and 85 C (doc/bias.rst, Bias bank). Not fixed.
+     - bias bench at the locked and crossed corners (doc/bias.rst); tuning bench margin figures; pending
+       (bias_margin)
+   * - D2
+     - medium
+     - Ring 1's rising and falling intervals were 1.08 and 0.92 levels at tt. The PMOS starve current, copied through
+       the bias leg whose drain sits at PB, ran 7% above the NMOS one.
+     - The PMOS bias diode is 7/6 of a starve unit (design notes, Unequal rising and falling intervals).
+     - tuning bench (width_0 to width_13) at every corner
+   * - D3
+     - low
+     - The tuning bench's operating point converged only through ngspice's transient fallback. Its sources drew the
+       reference and -FS out of an unpowered chip, which pulled IIN to about -0.8 V.
+     - Both sources start at zero and ramp with the supply (design notes, Tuning operating point through the
+       transient fallback).
+     - tuning bench at every corner (no fallback in its log)

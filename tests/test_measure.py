@@ -395,3 +395,23 @@ def test_read_logic_log_rejects_garbled(tmp_path, text):
 def test_read_logic_log_rejects_missing(tmp_path):
     with pytest.raises(MeasureError):
         measure.read_logic_log(str(tmp_path / "logic.log"))
+
+
+def test_ring_crossings_drop_a_kicked_crossing():
+    time = np.linspace(0, 20e-6, 200001)
+    nodes = smooth_ring(time, 1e6)
+    clean, phase = measure.ring_crossings(time, nodes, VDD / 2)
+    # node 0 falls slowly through the threshold and is kicked back over it for 0.3 ns
+    when = clean[phase % measure.LEVELS == measure.STAGES][3]
+    kicked = nodes.copy()
+    kicked[0, (time > when + 0.1e-9) & (time < when + 0.4e-9)] = VDD / 2 + 0.01
+    times, kicked_phase = measure.ring_crossings(time, kicked, VDD / 2)
+    assert np.array_equal(kicked_phase, phase)
+    assert np.max(np.abs(times - clean)) < 0.5e-9
+
+
+def test_node_crossings_keep_real_edges():
+    time = np.linspace(0, 4e-6, 40001)
+    wave = VDD * (np.sin(2 * np.pi * 1e6 * time) > 0)
+    rises, falls = measure.node_crossings(time, wave, VDD / 2)
+    assert len(rises) == 4 and len(falls) == 4

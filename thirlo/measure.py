@@ -98,6 +98,24 @@ def crossing_times(time, wave, level, direction):
     return axis[index] + fraction * (axis[index + 1] - axis[index])
 
 
+# a slow ring node that a clock edge kicks while it crosses may cross back and again within a fraction of a
+# nanosecond; such a pair is no boundary. A level lasts 20 ns or more in either mode.
+GLITCH = 2e-9
+
+
+def node_crossings(time, wave, threshold):
+    """Rising and falling crossings of one node, with each pair of opposite crossings closer than GLITCH dropped."""
+    events = sorted([(t, 1) for t in crossing_times(time, wave, threshold, 1)]
+                    + [(t, -1) for t in crossing_times(time, wave, threshold, -1)])
+    kept = []
+    for event in events:
+        if kept and event[0] - kept[-1][0] < GLITCH:
+            kept.pop()
+        else:
+            kept.append(event)
+    return ([t for t, direction in kept if direction == 1], [t for t, direction in kept if direction == -1])
+
+
 def ring_crossings(time, nodes, threshold, tail=False):
     """Boundary times of a seven-stage ring and their continuous level numbers.
 
@@ -112,10 +130,8 @@ def ring_crossings(time, nodes, threshold, tail=False):
     for i in range(STAGES):
         rising = i if i % 2 == 0 else i + STAGES
         falling = i + STAGES if i % 2 == 0 else i
-        for t in crossing_times(time, stages[i], threshold, 1):
-            events.append((t, rising))
-        for t in crossing_times(time, stages[i], threshold, -1):
-            events.append((t, falling))
+        rises, falls = node_crossings(time, stages[i], threshold)
+        events += [(t, rising) for t in rises] + [(t, falling) for t in falls]
     events.sort()
     times = np.array([event[0] for event in events])
     kinds = np.array([event[1] for event in events])
