@@ -356,6 +356,14 @@ the comparison is made on counts and worst figures, not word by word. With chgto
 each clock edge gave the same 22 words, pulse widths within 0.5 ns and 20% more CPU than no grid, so it was removed.
 The analysis times above were taken with six runs sharing the machine.
 
+With latch_r repaired (latch_r stores on its output node) its output falls in tens of picoseconds where its storage
+node used to fall slowly, and at chgtol = 1e-17 the first-stage bench at the fast corner gave one bad word in each
+mode. In both, a PH1 latch that held a one with its clock low fell within the same 0.25 ns step as the latch_r output
+on its input (4.977 us in fast mode, 15.79 us in slow mode): its storage node went from 1.32 V to 0.15 V in that
+step, although its input reaches it only through the transmission gate, which was off. At chgtol = 1e-18 the same
+deck gave no bad word, missing or spurious pulse over 11 samples in either mode (worst width error 0.035 and 0.106
+levels, 19% and 22% more timepoints in slow and fast mode), so the decks now use 1e-18.
+
 Ring 2's loads were unequal
 ---------------------------
 
