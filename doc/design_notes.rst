@@ -362,7 +362,9 @@ mode. In both, a PH1 latch that held a one with its clock low fell within the sa
 on its input (4.977 us in fast mode, 15.79 us in slow mode): its storage node went from 1.32 V to 0.15 V in that
 step, although its input reaches it only through the transmission gate, which was off. At chgtol = 1e-18 the same
 deck gave no bad word, missing or spurious pulse over 11 samples in either mode (worst width error 0.035 and 0.106
-levels, 19% and 22% more timepoints in slow and fast mode), so the decks now use 1e-18.
+levels, 19% and 22% more timepoints in slow and fast mode), so the decks now use 1e-18. Tightened tenfold to 1e-19,
+the same decks again gave no bad word, missing or spurious pulse, with worst width errors of 0.023 and 0.106 levels
+and 9% and 12% more timepoints than at 1e-18.
 
 Ring 2's loads were unequal
 ---------------------------
