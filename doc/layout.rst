@@ -118,54 +118,75 @@ Extracted wiring capacitance by net, from the same extraction:
 The stage sources differ because the starve units of stage 0 sit at the row ends and those of stage 6 next to the
 diode, so their Metal2 tracks differ in length.
 
-The tuning bench was run on the extracted ring at tt only (`signoff sim signoff/ring1.toml tuning --corner tt`),
-beside the schematic's figures from the last signoff run of signoff/thirlo.toml:
+The tuning bench ran on the extracted ring at every corner in the signoff run of signoff/ring1.toml, and on the
+schematic in the signoff run of signoff/thirlo.toml, both in one whole CI run of commit 106c1ef (advance in levels
+a sample at -FS, zero and +FS, nonlinearity in % of span):
 
 .. list-table::
    :header-rows: 1
 
-   * - Mode
-     - Advance at -FS
-     - Advance at zero
-     - Advance at +FS
-     - Tuning nonlinearity (% of span)
-     - Curvature eps
-     - Interval width spread
-   * - slow, extracted
-     - 4.46
-     - 6.65
-     - 8.87
-     - 0.165
+   * - Corner
+     - Mode
+     - Advance, extracted
+     - Nonlinearity, extracted
+     - eps, extracted
+     - Advance, schematic
+     - Nonlinearity, schematic
+     - eps, schematic
+   * - tt
+     - slow
+     - 4.08, 6.10, 8.15
+     - 0.186
+     - +0.019
+     - 4.47, 6.66, 8.88
+     - 0.168
      - +0.017
-     - 0.167
-   * - fast, extracted
-     - 4.52
-     - 6.79
-     - 9.04
-     - 0.239
-     - -0.022
+   * - tt
+     - fast
+     - 4.17, 6.29, 8.39
      - 0.152
-   * - slow, schematic
-     - 4.88
-     - 7.27
-     - 9.68
-     - 0.149
-     - +0.015
-     -
-   * - fast, schematic
-     - 4.92
-     - 7.41
-     - 9.89
-     - 0.141
-     - -0.011
-     -
+     - -0.013
+     - 4.53, 6.85, 9.16
+     - 0.061
+     - -0.003
+   * - slow
+     - slow
+     - 4.34, 6.37, 8.34
+     - 0.424
+     - -0.040
+     - 4.67, 6.85, 8.99
+     - 0.385
+     - -0.036
+   * - slow
+     - fast
+     - 3.97, 5.72, 7.37
+     - 0.763
+     - -0.068
+     - 4.30, 6.21, 8.04
+     - 0.686
+     - -0.061
+   * - fast
+     - slow
+     - 3.66, 5.44, 7.24
+     - 0.231
+     - +0.023
+     - 4.11, 6.09, 8.09
+     - 0.194
+     - +0.019
+   * - fast
+     - fast
+     - 3.70, 5.69, 7.76
+     - 0.656
+     - +0.069
+     - 4.11, 6.31, 8.61
+     - 0.655
+     - +0.069
 
-The advance at zero input is 8.5% below the schematic's in both modes. The specification's tuning nonlinearity limit
-of 0.1% is missed in both modes, as on the schematic, and the row stands on signoff/pending. The two runs took 1273
-CPU-seconds together, about 10.6 CPU-minutes each, against about 9 on the schematic. The slow and fast corners were
-not run.
+The extracted ring runs 8 to 11% slower than the schematic and bends the same way at every corner, a little more.
+The specification's limit of 0.1% is missed everywhere on the extracted ring, and the row stands on signoff/pending.
 
-Two diagnostic pairs of runs at tt took copies of those decks and removed one group of extracted wiring capacitors:
+Two diagnostic pairs of runs at tt, on the first drawing with a 6 um PMOS bias diode, took copies of its tuning decks
+and removed one group of extracted wiring capacitors:
 
 .. list-table::
    :header-rows: 1
