@@ -2,7 +2,7 @@ LOGIC_SOURCES = rtl/thirlo_logic.sv
 CONFIGURATIONS = $(wildcard signoff/*.toml)
 SIGNED = $(filter-out %.limits.toml,$(CONFIGURATIONS))
 
-.PHONY: all logic logic-unit test channel tuning first-stage ring2 fast-change mismatch signoff check plots layout layout-plot
+.PHONY: all logic logic-unit test channel tuning first-stage ring2 fast-change mismatch crossed signoff check plots layout layout-plot
 
 all: logic
 
@@ -40,6 +40,14 @@ ring2:
 
 fast-change:
 	signoff sim signoff/thirlo.toml fast_change --corner tt
+
+# the crossings that the locked corners leave out; doc/crossed_corners.rst records them
+crossed: logic
+	for bench in ring2 first_stage tuning; do \
+	  signoff sim signoff/thirlo.toml $$bench --corner fast --at vdd=1.08; \
+	  signoff sim signoff/thirlo.toml $$bench --corner slow --at temp=85; \
+	  signoff sim signoff/thirlo.toml $$bench --corner fast --at temp=-20; \
+	done
 
 # three fixed seeds of the kit's mismatch models; doc/mismatch.rst is made from the runs
 mismatch: logic
