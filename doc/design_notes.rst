@@ -428,6 +428,20 @@ node are now read in pairs, and a pair of opposite crossings closer than 2 ns is
 node_crossings); a level lasts at least 20 ns in either mode. Rerun on the same records, the slow-corner slow-mode
 run gave its figures.
 
+Ring 1 held at its balance point at the fast corner
+---------------------------------------------------
+
+In the CI run of commit 106c1ef the first-stage bench at the fast corner in slow mode gave no figure: ring 1 made no
+crossing between 1.85 us and 12.0 us, past the bench's first checked sample at 5.5 us. All seven nodes rose together
+with the supply and stayed at one voltage, 0.66 to 0.80 V, the ring's DC balance point, where every stage sits at its
+own trip point. They agreed within 3 uV at 5 us; the spread then grew by a factor e every 0.84 us (0.026 mV at 6 us,
+9.9 mV at 11 us) until the ring ran at about 12 us. A seven-stage ring has no stable DC point, but at this corner and
+current its balance point is only weakly unstable, and the solver's own disturbances are small at chgtol = 1e-18. The
+earlier start-up of 20.6 us in the channel at this corner and mode is the same effect. In silicon the nodes' thermal
+noise, about 0.1 mV rms on 0.36 pF, would start the growth at once, but at 0.84 us an e-fold it still takes about
+7 us to reach a full swing. Not fixed yet: the ring needs a start-up kick or more loop gain at its balance point at
+this corner. The fast-corner slow-mode rows stand on signoff/pending.
+
 Ring 1 node tracks coupled to each other
 ----------------------------------------
 
