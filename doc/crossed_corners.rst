@@ -94,7 +94,19 @@ First stage
    * - ff, 85 C, 1.08 V
      - fast
      - 11 samples, no bad word, missing or spurious pulse, worst width error 0.164 levels
+   * - ss, 85 C, 1.08 V
+     - slow
+     - 11 samples, no bad word, missing or spurious pulse, worst width error 0.074 levels
+   * - ss, 85 C, 1.08 V
+     - fast
+     - 11 samples, no bad word, missing or spurious pulse, worst width error 0.288 levels
+   * - ff, -20 C, 1.32 V
+     - slow
+     - 11 samples, no bad word, missing or spurious pulse, worst width error 0.045 levels
+   * - ff, -20 C, 1.32 V
+     - fast
+     - 11 samples, no bad word, missing or spurious pulse, worst width error 0.071 levels
 
-The other crossings of the first-stage bench, and the tuning bench at every crossing, were started and stopped
-unfinished to leave the machine to a CI run; they are not run yet. The slow-mode failure at ff, 85 C and 1.08 V is not
-analysed yet. Both stand on signoff/pending (crossed_corners).
+The slow-mode failure at ff, 85 C and 1.08 V is the one the locked fast corner shows in slow mode (design notes, Ring 1
+held at its balance point at the fast corner). The first-stage bench at the two passives crossings and the tuning
+bench at every crossing are not run yet. Both stand on signoff/pending (crossed_corners).

@@ -303,8 +303,10 @@ reset comes 4 clock periods after the clock starts, the DC levels are as short a
 after 3 samples of settling (17 periods), and the tone is 20 samples. A run is 79 clock periods after the first edge.
 Shorter DC levels were tried: with 9 periods the triangular mean spanned 5 samples and the slow-mode DC error at tt
 read 7.0%, because the second-order shaped error of about one level a sample falls only as the square of the window.
-In the CI run each channel run took 57 to 69 minutes of elapsed time with eight runs sharing the machine, against the
-30 CPU-minutes budgeted. The device count is the next lever (the sampler is a third of the transistors).
+In the CI run of commit 7f30947 each channel run took 57 to 69 minutes of elapsed time with eight runs sharing the
+machine, against the 30 CPU-minutes budgeted. At chgtol = 1e-18 (Latches flipped by long solver steps) the CI run of
+commit 106c1ef took 65 to 86 minutes a channel run. The device count is the next lever (the sampler is a third of the
+transistors).
 
 Latches flipped by long solver steps
 ------------------------------------
@@ -441,6 +443,22 @@ earlier start-up of 20.6 us in the channel at this corner and mode is the same e
 noise, about 0.1 mV rms on 0.36 pF, would start the growth at once, but at 0.84 us an e-fold it still takes about
 7 us to reach a full swing. Not fixed yet: the ring needs a start-up kick or more loop gain at its balance point at
 this corner. The fast-corner slow-mode rows stand on signoff/pending.
+
+Channel at tt lost its figures after the ring 1 and dac changes
+---------------------------------------------------------------
+
+The CI run of commit 106c1ef was the first channel run with the PMOS bias diode at 7/6 of a starve unit, the dac's
+steering cascodes as units and chgtol = 1e-18, and it gave no channel figure at tt in either mode. In slow mode ring 1
+stayed at its balance point (Ring 1 held at its balance point at the fast corner) from 2.25 us until 6.8 us, after
+reset at 6.2 us, so the logic's first samples came before ring 1's first ordered crossing. In fast mode ring 2's
+advance fitted the measured pulse and dither only to 0.164 level rms against the measurement's 0.15. The earlier
+channel runs at tt, with the 6 um bias diode, had ring 1 settled by 3.6 to 4.1 us, and with the one-device I_E cascode
+a fit residual of 0.144 level (fast mode); a run with the dac units and the 6 um bias diode at chgtol = 1e-17 gave
+0.146. The weaker PMOS starve current of the 7 um bias diode is the likely cause of the slower escape from the balance
+point, and the bias diode change with its 8% lower advance the likely cause of the residual; neither is separated by a
+run yet. The next runs put the 6 um bias diode back, or keep it and give ring 1 a start-up kick, and model ring 2's
+spill in the logic. function_typical and the tt rows of dc_output, startup, power_slow and power_fast stand on
+signoff/pending with this reason.
 
 Ring 1 node tracks coupled to each other
 ----------------------------------------

@@ -47,80 +47,93 @@ kit's sg13_lv devices and cap_cmim, and the logic is synthesisable SystemVerilog
 
 ## Results
 
-All figures below come from the schematic. Ring 1 is drawn, and its extracted figures are in doc/layout.rst
-(Ring 1 layout). The figures below come from the signoff run of
-signoff/thirlo.toml in one whole CI run (`bash .ci/run` on a clean clone of commit 7f30947 with an empty HOME). In
-that run the channel's measurement stopped at every corner with "too few samples after the latency", because the
-shortened tone left no whole window at a latency of two samples, so that run ended SIGNOFF FAIL. The channel figures
-below were computed from that run's own simulation records by the measurement of the final commit, which tries only
-latencies that leave a whole window. The circuits, decks and logic are the same in both commits. No whole CI run of
-the final commit was made.
+Ring 1 is drawn, and its extracted figures are in doc/layout.rst (Ring 1 layout). Every figure below comes from the
+schematic, from the signoff run of signoff/thirlo.toml in one whole CI run (`bash .ci/run` on a clean clone of commit
+106c1ef with an empty HOME, shared/ beside it). Some other runs of this machine shared it during part of that run.
 
 The channel bench (benches/channel.sp) runs the whole IP with the logic's own dither: a supply ramp, 4 clock periods
 before reset, 20 zero-input samples for the offset, two DC levels of 17 samples at +0.6 and -0.6 of full scale, and 20
 samples of a tone at the band edge starting at its trough, 79 clock periods after the first edge. Its measurement takes
 G1 and the offset from ring 1's own frequency at the two DC levels, compares the code with G1 times the pin current
 through a 15-sample triangular window, and judges the tone at the whole-sample latency by which ring 1's own advance
-follows the input (one sample in fast mode, where the diode and PMOS gate line lag by about that much). It gives no
-figure while a first-stage count is not zero, or while ring 2's advance does not fit the measured pulse and dither
-within 0.15 level rms. The analysis times are ngspice's elapsed time, with eight runs sharing the machine.
+follows the input. It gives no figure while a first-stage count is not zero, or while ring 2's advance does not fit
+the measured pulse and dither within 0.15 level rms. The analysis times are ngspice's elapsed time, with six to ten
+runs sharing the machine's eight cores.
 
 | corner | mode | dc_error_pct | tone_error_pct | start_us | power_uw | ring 2 residual | analysis time (min) |
 |---|---|---|---|---|---|---|---|
-| tt | slow | 1.51 | 1.82 | 11.6 | 14.4 | 0.136 | 69 |
-| tt | fast | 1.58 | 1.89 | 3.7 | 46.9 | 0.144 | 63 |
-| slow | slow | no figure: first stage wrong in 72 of 72 samples | | | | | 65 |
-| slow | fast | no figure: first stage wrong in 72 of 72 samples | | | | | 59 |
-| fast | slow | 2.39 | 1.17 | 20.6 | 19.7 | 0.107 | 61 |
-| fast | fast | 2.66 | 3.40 | 2.2 | 58.8 | 0.139 | 57 |
+| tt | slow | no figure: ring 1 started at 6.8 us, after reset | | | | | 86 |
+| tt | fast | no figure: ring 2 residual 0.164 | | | | | 83 |
+| slow | slow | 0.48 | 2.26 | 5.6 | 10.8 | 0.118 | 85 |
+| slow | fast | 0.34 | 0.93 | 2.2 | 36.8 | 0.118 | 77 |
+| fast | slow | no figure: ring 1 started at about 12 us | | | | | 66 |
+| fast | fast | no figure: ring 2 residual 0.173 | | | | | 65 |
+
+The channel gives no figure at tt or at the fast corner. Ring 1 stays at its DC balance point, every node at one
+voltage, for microseconds after the supply in slow mode (design notes, Ring 1 held at its balance point at the fast
+corner), and in fast mode ring 2's advance fits the measured pulse and dither only to 0.164 and 0.173 level rms. Both
+came with the last changes to ring 1's PMOS bias diode and to the dac's cascodes (design notes, Channel at tt lost its
+figures after the ring 1 and dac changes). The channel at tt met the specification's function, DC and power rows in
+both modes in the CI run of commit 7f30947, before those changes (tone error 1.82% and 1.89%, DC error 1.51% and
+1.58%, power 14.4 and 46.9 uW in slow and fast mode); those figures no longer describe this design.
+function_typical and the channel rows stand on signoff/pending.
 
 The first-stage bench (benches/first_stage.sp) runs bias, ring 1, buffers, detector, errext, sampler and clkbuf over
 12 samples of an input ramp from -FS to +FS, and checks every sample against ring 1's own phase.
 
 | corner | mode | bad words | missing pulses | spurious pulses | worst width error | worst level slip | analysis time (min) |
 |---|---|---|---|---|---|---|---|
-| tt | slow | 0 | 0 | 0 | 0.021 | 0.000 | 11 |
-| tt | fast | 0 | 0 | 0 | 0.169 | 0.295 | 13 |
-| slow | slow | 11 | 0 | 0 | 0.000 | 0.000 | 11 |
-| slow | fast | 11 | 0 | 0 | 0.000 | 0.000 | 12 |
-| fast | slow | 0 | 0 | 0 | 0.017 | 0.018 | 8 |
-| fast | fast | 0 | 0 | 0 | 0.117 | 0.052 | 12 |
+| tt | slow | 0 | 0 | 0 | 0.018 | 0.000 | 13 |
+| tt | fast | 0 | 0 | 0 | 0.161 | 0.153 | 17 |
+| slow | slow | 0 | 0 | 0 | 0.075 | 0.018 | 13 |
+| slow | fast | 0 | 0 | 0 | 0.263 | 0.189 | 15 |
+| fast | slow | no figure: ring 1 still at its balance point at the first checked sample | | | | | |
+| fast | fast | 0 | 0 | 0 | 0.101 | 0.119 | 12 |
 
 Supply power of the first stage's blocks at tt (first-stage bench, uW); the bias block's supply carries ring 1's diode
 current:
 
 | mode | bias | ring1 | buffer | detector | errext | clock | sampler |
 |---|---|---|---|---|---|---|---|
-| slow | 6.44 | 3.84 | 0.50 | 0.34 | 0.13 | 0.23 | 0.08 |
-| fast | 21.66 | 13.50 | 0.72 | 0.77 | 0.47 | 0.90 | 0.34 |
+| slow | 6.44 | 3.64 | 0.49 | 0.32 | 0.06 | 0.23 | 0.08 |
+| fast | 21.66 | 12.87 | 0.70 | 0.73 | 0.25 | 0.90 | 0.34 |
 
 Ring 2 and the dac under known pulses and dither (benches/ring2.sp):
 
 | corner | mode | a2 | pulse gain | g_d | rho | fit residual | width spread | advance min, max |
 |---|---|---|---|---|---|---|---|---|
-| tt | slow | 3.13 | 5.44 | 1.92 | 2.83 | 0.088 | 0.093 | 3.37, 7.61 |
-| tt | fast | 3.00 | 3.84 | 1.42 | 2.70 | 0.083 | 0.000 | 3.38, 6.51 |
-| slow | slow | 3.15 | 4.50 | 1.63 | 2.76 | 0.103 | 0.069 | 3.23, 6.75 |
-| slow | fast | 2.74 | 3.02 | 1.13 | 2.68 | 0.111 | 0.021 | 2.93, 5.48 |
-| fast | slow | 2.92 | 5.24 | 1.93 | 2.72 | 0.081 | 0.114 | 3.27, 7.40 |
-| fast | fast | 2.74 | 4.50 | 1.53 | 2.95 | 0.127 | 0.004 | 3.11, 6.63 |
+| tt | slow | 3.13 | 5.33 | 1.95 | 2.73 | 0.093 | 0.093 | 3.46, 7.62 |
+| tt | fast | 3.00 | 4.00 | 1.46 | 2.74 | 0.123 | 0.000 | 3.32, 6.56 |
+| slow | slow | 3.15 | 4.57 | 1.61 | 2.84 | 0.092 | 0.069 | 3.22, 6.81 |
+| slow | fast | 2.74 | 3.12 | 1.13 | 2.78 | 0.104 | 0.021 | 2.93, 5.53 |
+| fast | slow | 2.92 | 5.22 | 1.93 | 2.71 | 0.090 | 0.114 | 3.34, 7.44 |
+| fast | fast | 2.74 | 4.50 | 1.53 | 2.95 | 0.121 | 0.004 | 3.15, 6.62 |
 
-Ring 1 tuning (bench tuning), slow mode / fast mode:
+Ring 1 tuning (bench tuning), slow mode / fast mode, with the spread of its 14 interval widths in levels:
 
-| corner | advance at -FS | advance at +FS | advance at zero | tuning nonlinearity (% of span) | curvature eps |
-|---|---|---|---|---|---|
-| tt | 4.47 / 4.54 | 8.89 / 9.18 | 6.67 / 6.86 | 0.170 / 0.065 | +0.017 / -0.003 |
-| slow | 4.68 / 4.31 | 9.00 / 8.05 | 6.87 / 6.22 | 0.386 / 0.691 | -0.036 / -0.062 |
-| fast | 4.11 / 4.12 | 8.09 / 8.62 | 6.09 / 6.32 | 0.198 / 0.655 | +0.019 / +0.070 |
+| corner | advance at -FS | advance at +FS | advance at zero | tuning nonlinearity (% of span) | curvature eps | interval width spread |
+|---|---|---|---|---|---|---|
+| tt | 4.47 / 4.53 | 8.88 / 9.16 | 6.66 / 6.85 | 0.168 / 0.061 | +0.017 / -0.003 | 0.017 / 0.017 |
+| slow | 4.67 / 4.30 | 8.99 / 8.04 | 6.85 / 6.21 | 0.385 / 0.686 | -0.036 / -0.061 | 0.029 / 0.018 |
+| fast | 4.11 / 4.11 | 8.09 / 8.61 | 6.09 / 6.31 | 0.194 / 0.655 | +0.019 / +0.069 | 0.008 / 0.024 |
 
-At tt the specification's function, DC and power rows are met in both modes; the fast-mode power misses the stretch
-row of 40 uW. At the slow corner latch_r fails to set in every sample, because its storage node is its own output port
-(design notes, latch_r stores on its output node), so the slow corner has no channel figure. At the fast corner in
-slow mode the start-up takes 20.6 us against the specification's 20 us. The tuning nonlinearity meets the
-specification's 0.1% only at tt in fast mode. signoff/pending lists each of these.
+The tuning nonlinearity meets the specification's 0.1% only at tt in fast mode. Its bend follows the supply against
+the switches' gate voltages and changes sign between the corners (design notes, Tuning nonlinearity above the
+specification's limit). doc/tuning.png shows the tuning curves at tt; `make plots` (thirlo/plots.py) makes it from
+the runs of the last signoff run.
 
-doc/tuning.png shows the tuning curves at tt. It is made by `make plots` (thirlo/plots.py) from the runs of the last
-signoff run.
+A change of FAST with the logic in reset (`make fast-change`, benches/fast_change.sp, at tt on the schematic of commit
+51489f8, before the ring 1 and dac changes) took the rings to their new speed within 5% in these times:
+
+| change | ring 1 (us) | ring 2 (us) |
+|---|---|---|
+| slow to fast | 1.02 | 1.01 |
+| fast to slow | 0.92 | 1.79 |
+
+The bias bank's saturation margins at every locked and crossed corner are in doc/bias.rst (Bias bank), and the
+blocks' runs at the crossed corners in doc/crossed_corners.rst. `make mismatch` runs the tuning and first-stage
+benches with three fixed seeds of the kit's mismatch models at every corner and the channel with three at tt, and
+writes doc/mismatch.rst; it has not been run yet.
 
 ## Running it
 
@@ -137,22 +150,25 @@ The tests that CI runs (the pytest suite, then `signoff run` on every configurat
     make check
 
 `signoff` prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
-item is on the pending list, signoff/pending, which .ci/run prints. On this 8-core machine the whole of CI took
-93 minutes for commit 7f30947, most of it in the six channel runs of 79 clock periods each (57 to 69 minutes each, eight runs at a
-time). That is more than the 75 minutes aimed at; the design notes (Channel run time) say what was tried.
+item is on the pending list, signoff/pending, which .ci/run prints. make check runs the two configurations side by
+side. On this 8-core machine the whole of CI took CITIME minutes for commit 106c1ef, most of it in the six channel runs
+of 79 clock periods each (65 to 86 minutes each at chgtol = 1e-18, with six to ten runs sharing the machine). That
+is more than the 75 minutes aimed at, and a channel run is more than the 30 CPU-minutes budgeted; the design notes
+(Channel run time) say what was tried.
 
-Single benches at tt: `make channel`, `make first-stage`, `make ring2` and `make tuning`. `make layout` draws ring 1
-(build/gds/ring1.gds), and `signoff run signoff/ring1.toml` judges it.
+Single benches at tt: `make channel`, `make first-stage`, `make ring2`, `make tuning` and `make fast-change`. `make
+crossed` runs the benches at the crossed corners and `make mismatch` the fixed-seed mismatch runs. `make layout` draws
+ring 1 (build/gds/ring1.gds), and `signoff run signoff/ring1.toml` judges it.
 
 ## Contents
 
 | folder | contents |
 |---|---|
 | cells | one SPICE subcircuit a block; detector, errext, sampler and thirlo are parents included by the benches |
-| benches | the ngspice decks tuning, first_stage, ring2, channel and bias (mirror margins, no row), and the solver settings they share (solver.inc) |
+| benches | the ngspice decks tuning, first_stage, ring2, channel, fast_change and bias (the last two with no row), and the solver settings they share (solver.inc) |
 | rtl, tb | the logic, its logging wrapper, the replay bench that runs it on a channel run's words, and its unit bench |
 | thirlo | Python measurement code (numpy, scipy) run after each bench |
 | tests | pytest; tests/cases for own inputs, tests/faults for deliberate-bug patches |
 | signoff | thirlo.toml, ring1.toml, the copied limits, pending |
 | layout | the KLayout scripts that draw ring 1 and its picture |
-| doc | design review table, design notes, ring 1 layout, bias bank margins, tuning plot |
+| doc | design review table, design notes, ring 1 layout, bias bank margins, crossed corners, tuning and layout plots |
