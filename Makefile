@@ -59,11 +59,14 @@ mismatch: logic
 	python3 -m thirlo.mismatch collect channel
 	python3 -m thirlo.mismatch table doc/mismatch.rst
 
-# the configurations run side by side, each into its own log, printed when all have ended
+# the configurations run side by side, each into its own log, printed when all have ended. The drawn blocks'
+# configurations run at low priority, so that the channel runs, the longest, keep their cores.
 signoff: logic layout
 	mkdir -p build/check
 	pids=""; for configuration in $(SIGNED); do \
-	  signoff run $$configuration > build/check/$$(basename $$configuration .toml).log 2>&1 & pids="$$pids $$!"; \
+	  case $$configuration in signoff/thirlo.toml) priority=0;; *) priority=19;; esac; \
+	  nice -n $$priority signoff run $$configuration > build/check/$$(basename $$configuration .toml).log 2>&1 & \
+	  pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for configuration in $(SIGNED); do cat build/check/$$(basename $$configuration .toml).log; done; \

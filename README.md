@@ -50,6 +50,8 @@ kit's sg13_lv devices and cap_cmim, and the logic is synthesisable SystemVerilog
 Ring 1 is drawn, and its extracted figures are in doc/layout.rst (Ring 1 layout). Every figure below comes from the
 schematic, from the signoff run of signoff/thirlo.toml in one whole CI run (`bash .ci/run` on a clean clone of commit
 106c1ef with an empty HOME, shared/ beside it). Some other runs of this machine shared it during part of that run.
+That run ended SIGNOFF FAIL, because the rows that lost their channel and first-stage figures in it were not yet on
+signoff/pending; they are now, with the figures and causes below.
 
 The channel bench (benches/channel.sp) runs the whole IP with the logic's own dither: a supply ramp, 4 clock periods
 before reset, 20 zero-input samples for the offset, two DC levels of 17 samples at +0.6 and -0.6 of full scale, and 20
@@ -151,10 +153,12 @@ The tests that CI runs (the pytest suite, then `signoff run` on every configurat
 
 `signoff` prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item is on the pending list, signoff/pending, which .ci/run prints. make check runs the two configurations side by
-side. On this 8-core machine the whole of CI took CITIME minutes for commit 106c1ef, most of it in the six channel runs
-of 79 clock periods each (65 to 86 minutes each at chgtol = 1e-18, with six to ten runs sharing the machine). That
-is more than the 75 minutes aimed at, and a channel run is more than the 30 CPU-minutes budgeted; the design notes
-(Channel run time) say what was tried.
+side, signoff/ring1.toml at low priority. On this 8-core machine the whole of CI took 125 minutes for commit 106c1ef,
+with other runs sharing the machine for part of it and ring1.toml not yet at low priority: 105 minutes of
+signoff/thirlo.toml's specification runs, most of them the six channel runs of 79 clock periods each (65 to 86
+minutes each at chgtol = 1e-18, with six to ten runs sharing the machine), then 19 minutes for the planted fault's six
+tuning runs. That is far more than the 75 minutes aimed at, and a channel run is more than the 30 CPU-minutes
+budgeted; the design notes (Channel run time) say what was tried.
 
 Single benches at tt: `make channel`, `make first-stage`, `make ring2`, `make tuning` and `make fast-change`. `make
 crossed` runs the benches at the crossed corners and `make mismatch` the fixed-seed mismatch runs. `make layout` draws
