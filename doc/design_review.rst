@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
 limits. They worked concrete cases through it and reported each fault with its failing case. A second review of the
 plan added the cases R1 to R3. The table keeps each finding, the fix as built in the first transistor-level cut, and
 the run or test that covers it. A review of that cut, with the channel rerun at tt, added the cases C1 to C8, and
-the corner runs after it added C9 and C10. The review of the corners work added D1 to D3. A finding whose covering
+the corner runs after it added C9 to C11. The review of the corners work added D1 to D3. A finding whose covering
 run is not built yet names the pending row that holds it.
 
 Ordinary operation
@@ -262,6 +262,13 @@ Review of the first cut
      - Each node's pairs of opposite crossings closer than 2 ns are dropped before the ring's order is checked; a
        level lasts 20 ns or more.
      - tests/test_measure.py (a kicked crossing); channel bench at the slow corner
+   * - C11
+     - high
+     - With latch_r repaired its output fell in tens of picoseconds, and at chgtol = 1e-17 a PH1 latch at the fast
+       corner fell with it within one 0.25 ns solver step, its transmission gate off: one bad word in each mode.
+     - chgtol = 1e-18 in benches/solver.inc; 1e-19 gave the same counts (design notes, Latches flipped by long solver
+       steps).
+     - first_stage bench at the fast corner in both modes
 
 Review of the corners work
 --------------------------
