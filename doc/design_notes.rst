@@ -455,9 +455,13 @@ advance fitted the measured pulse and dither only to 0.164 level rms against the
 channel runs at tt, with the 6 um bias diode, had ring 1 settled by 3.6 to 4.1 us, and with the one-device I_E cascode
 a fit residual of 0.144 level (fast mode); a run with the dac units and the 6 um bias diode at chgtol = 1e-17 gave
 0.146. The weaker PMOS starve current of the 7 um bias diode is the likely cause of the slower escape from the balance
-point, and the bias diode change with its 8% lower advance the likely cause of the residual; neither is separated by a
-run yet. The next runs put the 6 um bias diode back, or keep it and give ring 1 a start-up kick, and model ring 2's
-spill in the logic. function_typical and the tt rows of dc_output, startup, power_slow and power_fast stand on
+point, and the bias diode change with its 8% lower advance the likely cause of the residual. Two copies of that CI
+run's first-stage deck at the fast corner in slow mode separated the first: with the 6 um bias diode at chgtol = 1e-18
+ring 1 ran in order from 3.8 us and the bench was clean (no bad word, missing or spurious pulse, worst width error
+0.035 levels), while with the 7 um bias diode at chgtol = 1e-17 ring 1 had made only 19 ordered crossings by the end
+at 17.5 us. The solver tolerance is not the cause; the bias diode change is. The residual is not separated by a run
+yet. The next runs put the 6 um bias diode back, or keep it and give ring 1 a start-up kick, and model ring 2's spill
+in the logic. function_typical and the tt rows of dc_output, startup, power_slow and power_fast stand on
 signoff/pending with this reason.
 
 Ring 1 node tracks coupled to each other
