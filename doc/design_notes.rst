@@ -438,8 +438,9 @@ crossing between 1.85 us and 12.0 us, past the bench's first checked sample at 5
 with the supply and stayed at one voltage, 0.66 to 0.80 V, the ring's DC balance point, where every stage sits at its
 own trip point. They agreed within 3 uV at 5 us; the spread then grew by a factor e every 0.84 us (0.026 mV at 6 us,
 9.9 mV at 11 us) until the ring ran at about 12 us. A seven-stage ring has no stable DC point, but at this corner and
-current its balance point is only weakly unstable, and the solver's own disturbances are small at chgtol = 1e-18. The
-earlier start-up of 20.6 us in the channel at this corner and mode is the same effect. In silicon the nodes' thermal
+current its balance point is only weakly unstable with the 7 um PMOS bias diode; with the 6 um one the same deck ran in
+order from 3.8 us (Channel at tt lost its figures after the ring 1 and dac changes). The earlier start-up of 20.6 us
+in the channel at this corner and mode, with the 6 um diode, may be a milder case of the same effect. In silicon the nodes' thermal
 noise, about 0.1 mV rms on 0.36 pF, would start the growth at once, but at 0.84 us an e-fold it still takes about
 7 us to reach a full swing. Not fixed yet: the ring needs a start-up kick or more loop gain at its balance point at
 this corner. The fast-corner slow-mode rows stand on signoff/pending.
