@@ -8,7 +8,7 @@ Xdiode3 IIN IIN VSS VSS sg13_lv_nmos w=4u l=6u as=1.36p ad=1.36p ps=8.68u pd=8.6
 
 * pmos starve bias, a quarter of the diode current
 Xbias_leg PB IIN VSS VSS sg13_lv_nmos w=4u l=6u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one unit, a quarter of the diode
-Xbias_diode PB PB VDD VDD sg13_lv_pmos w=7u l=6u as=2.38p ad=2.38p ps=14.68u pd=14.68u $ 7/6 of a starve unit, so the pmos starve current equals the nmos one over the swing
+Xbias_diode PB PB VDD VDD sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ one unit, as a starve unit; at 7 um the ring sat at its balance point after power-up
 
 * stage 0
 Xpstarve0a source_p0 PB VDD VDD sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ two units, half the diode current

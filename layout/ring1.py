@@ -6,7 +6,7 @@ import pya
 # device sizes, as in cells/ring1.spice
 NMOS_UNIT = {"w": "4u", "l": "6u"}
 PMOS_UNIT = {"w": "6u", "l": "6u"}
-BIAS_DIODE = {"w": "7u", "l": "6u"}
+BIAS_DIODE = {"w": "6u", "l": "6u"}
 NSWITCH = {"w": "1u", "l": "0.13u"}
 PSWITCH = {"w": "2u", "l": "0.13u"}
 LOAD = {"w": "15.5u", "l": "15.5u"}
@@ -14,7 +14,7 @@ LOAD = {"w": "15.5u", "l": "15.5u"}
 # drawn extents that follow from the sizes above, in um
 NMOS_W, NMOS_L = 4.0, 6.0
 PMOS_W, PMOS_L = 6.0, 6.0
-BIAS_DIODE_W = 7.0
+BIAS_DIODE_W = 6.0
 NSWITCH_W, PSWITCH_W = 1.0, 2.0
 LOAD_SIDE = 15.5
 
