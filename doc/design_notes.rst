@@ -182,7 +182,9 @@ current, 1.00 at 12 uA), because the bias leg's drain sits at PB (0.72 V) while 
 The PMOS bias diode is now w = 7 um against the 6 um starve units, which gives 1.015 and 0.985 in slow mode and 1.009
 and 0.991 in fast mode (tuning bench, slow corner) and 1.009 and 0.991 at tt in both modes (diagnostic deck). The
 PMOS starve current is about 14% lower, so the ring's advance at zero input falls by about 7% and its supply
-current by about 5%.
+current by about 5%. The 7 um diode was taken back to 6 um: with it ring 1 sat at its DC balance point after
+power-up at tt and at the fast corner (Ring 1 held at its balance point at the fast corner). The intervals alternate
+1.08 and 0.92 levels again, and no other fix is built.
 
 Start-up counted in the first tuning segment
 --------------------------------------------
@@ -442,8 +444,10 @@ current its balance point is only weakly unstable with the 7 um PMOS bias diode;
 order from 3.8 us (Channel at tt lost its figures after the ring 1 and dac changes). The earlier start-up of 20.6 us
 in the channel at this corner and mode, with the 6 um diode, may be a milder case of the same effect. In silicon the nodes' thermal
 noise, about 0.1 mV rms on 0.36 pF, would start the growth at once, but at 0.84 us an e-fold it still takes about
-7 us to reach a full swing. Not fixed yet: the ring needs a start-up kick or more loop gain at its balance point at
-this corner. The fast-corner slow-mode rows stand on signoff/pending.
+7 us to reach a full swing. The bias diode is back at 6 um. With it the first-stage bench at the fast corner was
+clean in both modes (worst width error 0.035 and 0.107 levels), and the channel at tt and at the fast corner gave its
+figures in both modes (Channel at tt lost its figures after the ring 1 and dac changes). No start-up kick
+is built, so how far the balance point is from holding the ring at the crossed corners is not known.
 
 Channel at tt lost its figures after the ring 1 and dac changes
 ---------------------------------------------------------------
@@ -460,10 +464,9 @@ point, and the bias diode change with its 8% lower advance the likely cause of t
 run's first-stage deck at the fast corner in slow mode separated the first: with the 6 um bias diode at chgtol = 1e-18
 ring 1 ran in order from 3.8 us and the bench was clean (no bad word, missing or spurious pulse, worst width error
 0.035 levels), while with the 7 um bias diode at chgtol = 1e-17 ring 1 had made only 19 ordered crossings by the end
-at 17.5 us. The solver tolerance is not the cause; the bias diode change is. The residual is not separated by a run
-yet. The next runs put the 6 um bias diode back, or keep it and give ring 1 a start-up kick, and model ring 2's spill
-in the logic. function_typical and the tt rows of dc_output, startup, power_slow and power_fast stand on
-signoff/pending with this reason.
+at 17.5 us. The solver tolerance is not the cause; the bias diode change is. The residual came from ring 2's PMOS
+gate line (Ring 2's PMOS gate line lagged the dac in fast mode). With the 6 um bias diode back and ring 2's bias leg
+at four units, the channel gave its figures at tt and at the fast corner in both modes.
 
 Ring 1 node tracks coupled to each other
 ----------------------------------------
@@ -606,3 +609,65 @@ The margin is not recovered yet and bias_margin stays on signoff/pending. Keepin
 source-gate voltage in the diode legs (longer mirror units, with a cascode gate leg that tracks them across both modes,
 or higher-threshold units) or a level shift between each diode's cascode drain and its gate line, which adds a feedback
 loop whose stability must be shown.
+
+Ring 2's PMOS gate line lagged the dac in fast mode
+--------------------------------------------------
+
+With the dac's steering cascodes as units, the ring 2 bench at tt in fast mode left 0.123 levels rms in its fit, and
+the channel at tt left 0.164 against its residue check's 0.15. Fitted again with the previous sample's pulse width
+and dither bit, the channel's record left 0.118: a dither bit acted 0.22 levels in the next sample, 15% of its step.
+A copy of the ring 2 bench with the inner nodes saved showed IN settling within 10 ns of each change, PCASC wandering
+by 40 mV within a sample, and PB, driven by the bias leg at a quarter of the diode current, falling 0.12 V after a
+pulse over about 100 ns and coming back over as long again. With PB lagging, the PMOS half of a dither bit's speed
+change arrives about 40 ns late, and that share spills into the next 250 ns sample. The bias leg and the PMOS bias
+diode are now four units each, so PB carries the whole diode current and settles in about 40 ns after a pulse. PB's
+voltage is unchanged, and ring 2 draws 3/4 of its diode current more: 2.75 uA in the ring 2 bench at tt in fast mode. Two units
+each gave 0.087 levels rms at tt in fast mode. The ring 2 bench at every corner, before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mode
+     - Fit residual, one unit
+     - Fit residual, four units
+     - Dither spill, four units
+   * - tt
+     - slow
+     - 0.093
+     - 0.057
+     - 0.089
+   * - tt
+     - fast
+     - 0.123
+     - 0.062
+     - 0.086
+   * - slow
+     - slow
+     - 0.092
+     - 0.048
+     - 0.023
+   * - slow
+     - fast
+     - 0.104
+     - 0.057
+     - 0.053
+   * - fast
+     - slow
+     - 0.089
+     - 0.042
+     - 0.070
+   * - fast
+     - fast
+     - 0.127
+     - 0.075
+     - 0.116
+
+The one-unit figures are from the CI run of commit 106c1ef, the four-unit ones from ``signoff sim signoff/thirlo.toml
+ring2`` at each corner on the schematic. The remaining dither spill is not traced; the logic does not model it.
+
+In the channel at tt the four units left 0.118 and 0.099 level rms (slow and fast mode), but the supply power rose to
+15.29 uW in slow mode, over the specification's 15 uW, and to 49.96 uW in fast mode, just under its 50 uW. A copy with
+two units each gave 0.127 level rms and 47.81 uW at tt in fast mode, and 0.098 level rms in the ring 2 bench at the
+fast corner in fast mode, where the channel with one unit had left 0.173 and with four 0.108. The two-unit channel is
+not run at the other corners, so the four units stay, and power_slow stands on signoff/pending.

@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
 limits. They worked concrete cases through it and reported each fault with its failing case. A second review of the
 plan added the cases R1 to R3. The table keeps each finding, the fix as built in the first transistor-level cut, and
 the run or test that covers it. A review of that cut, with the channel rerun at tt, added the cases C1 to C8, and
-the corner runs after it added C9 to C11. The review of the corners work added D1 to D3. A finding whose covering
+the corner runs after it added C9 to C11. The review of the corners work added D1 to D3, and its channel runs D4 and D5. A finding whose covering
 run is not built yet names the pending row that holds it.
 
 Ordinary operation
@@ -296,7 +296,8 @@ Review of the corners work
      - medium
      - Ring 1's rising and falling intervals were 1.08 and 0.92 levels at tt. The PMOS starve current, copied through
        the bias leg whose drain sits at PB, ran 7% above the NMOS one.
-     - The PMOS bias diode is 7/6 of a starve unit (design notes, Unequal rising and falling intervals).
+     - The PMOS bias diode was made 7/6 of a starve unit, and taken back when it held ring 1 at its balance point
+       (D4). Not fixed (design notes, Unequal rising and falling intervals).
      - tuning bench (width_0 to width_13) at every corner
    * - D3
      - low
@@ -305,3 +306,19 @@ Review of the corners work
      - Both sources start at zero and ramp with the supply (design notes, Tuning operating point through the
        transient fallback).
      - tuning bench at every corner (no fallback in its log)
+   * - D4
+     - high
+     - With the 7 um PMOS bias diode of D2, ring 1 stayed at its DC balance point after power-up, every node at one
+       voltage, until 6.8 us at tt and about 12 us at the fast corner in slow mode. The logic's first samples came
+       before its first ordered crossing, and the channel and first-stage benches gave no figure.
+     - The bias diode is back at 6 um, one starve unit (design notes, Ring 1 held at its balance point at the fast
+       corner).
+     - first_stage bench and channel bench at every corner in both modes
+   * - D5
+     - high
+     - In fast mode ring 2's advance fitted the measured pulse and dither only to 0.164 level rms at tt and 0.173 at
+       the fast corner, against the channel measurement's 0.15. Ring 2's PMOS gate line PB, driven by a quarter of
+       the diode current, lagged each dither change by about 40 ns, so part of a dither bit acted in the next sample.
+     - Ring 2's bias leg and PMOS bias diode are four units each (design notes, Ring 2's PMOS gate line lagged the dac
+       in fast mode).
+     - ring 2 bench at every corner in both modes (fit residual, spill); channel bench (residue check)

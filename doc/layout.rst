@@ -11,7 +11,7 @@ script.
 Floorplan
 ---------
 
-The cell is 168.5 um wide and 50.1 um high (8441 um2). From the bottom up:
+The cell is 168.5 um wide and 49.1 um high (8272 um2). From the bottom up:
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The cell is 168.5 um wide and 50.1 um high (8441 um2). From the bottom up:
    * - PMOS switches
      - seven w = 2 um, l = 0.13 um devices, above the NMOS switches
    * - PMOS mirror row
-     - 14 starve units of w = 6 um, l = 6 um and the bias diode of w = 7 um in the middle, a dummy at each end, gates
+     - 14 starve units and the bias diode, all w = 6 um, l = 6 um, the diode in the middle, a dummy at each end, gates
        on one Metal1 bar (PB) below the row
    * - PMOS tracks
      - Metal2 tracks for the seven PMOS stage sources
@@ -95,7 +95,7 @@ The checks were run with `signoff run signoff/ring1.toml --only drc,lvs,pex` on 
    * - lvs
      - match
    * - pex
-     - 621.8 fF of wiring capacitance (ring1.wiring_fF), capacitance only
+     - 619.7 fF of wiring capacitance (ring1.wiring_fF), capacitance only
 
 Extracted wiring capacitance by net, from the same extraction:
 
@@ -119,8 +119,8 @@ The stage sources differ because the starve units of stage 0 sit at the row ends
 diode, so their Metal2 tracks differ in length.
 
 The tuning bench ran on the extracted ring at every corner in the signoff run of signoff/ring1.toml, and on the
-schematic in the signoff run of signoff/thirlo.toml, both in one whole CI run of commit 106c1ef (advance in levels
-a sample at -FS, zero and +FS, nonlinearity in % of span):
+schematic in the signoff run of signoff/thirlo.toml, both in one whole CI run of commit 106c1ef, whose bias diode was
+w = 7 um (advance in levels a sample at -FS, zero and +FS, nonlinearity in % of span):
 
 .. list-table::
    :header-rows: 1
