@@ -3,8 +3,9 @@ Crossed corners
 
 The locked corners pair slow devices with a low supply and cold, and fast devices with a high supply and heat. The
 specification's ranges also allow the crossings below. Each block's shortest bench was run once at them, outside CI,
-on the schematic of commit 106c1ef. The first three crossings come from `make crossed`, which runs `signoff sim` at a
-locked corner with one setting changed. The passives crossings were copies of the ring 2 run folders with the kit's
+on the schematic of commit 106c1ef, whose ring 1 PMOS bias diode was 7 um and whose ring 2 bias leg was one unit.
+No run is repeated since those two changes. The first three crossings come from `make crossed`, which runs `signoff
+sim` at a locked corner with one setting changed. The passives crossings were copies of the ring 2 run folders with the kit's
 resistor and capacitor libraries set to the other extreme. The bias bank's margins at every crossing are in
 doc/bias.rst (Bias bank).
 

@@ -119,8 +119,8 @@ The stage sources differ because the starve units of stage 0 sit at the row ends
 diode, so their Metal2 tracks differ in length.
 
 The tuning bench ran on the extracted ring at every corner in the signoff run of signoff/ring1.toml, and on the
-schematic in the signoff run of signoff/thirlo.toml, both in one whole CI run of commit 106c1ef, whose bias diode was
-w = 7 um (advance in levels a sample at -FS, zero and +FS, nonlinearity in % of span):
+schematic in the signoff run of signoff/thirlo.toml, both in one whole CI run of commit d2e5f8b (advance in levels a
+sample at -FS, zero and +FS, nonlinearity in % of span):
 
 .. list-table::
    :header-rows: 1
@@ -135,54 +135,54 @@ w = 7 um (advance in levels a sample at -FS, zero and +FS, nonlinearity in % of 
      - eps, schematic
    * - tt
      - slow
-     - 4.08, 6.10, 8.15
-     - 0.186
-     - +0.019
-     - 4.47, 6.66, 8.88
-     - 0.168
+     - 4.46, 6.65, 8.87
+     - 0.165
      - +0.017
+     - 4.88, 7.26, 9.67
+     - 0.148
+     - +0.015
    * - tt
      - fast
-     - 4.17, 6.29, 8.39
-     - 0.152
-     - -0.013
-     - 4.53, 6.85, 9.16
-     - 0.061
-     - -0.003
+     - 4.52, 6.79, 9.04
+     - 0.237
+     - -0.021
+     - 4.92, 7.40, 9.87
+     - 0.140
+     - -0.012
    * - slow
      - slow
-     - 4.34, 6.37, 8.34
-     - 0.424
-     - -0.040
-     - 4.67, 6.85, 8.99
-     - 0.385
-     - -0.036
+     - 4.68, 6.85, 8.95
+     - 0.458
+     - -0.043
+     - 5.03, 7.38, 9.65
+     - 0.415
+     - -0.039
    * - slow
      - fast
-     - 3.97, 5.72, 7.37
-     - 0.763
-     - -0.068
-     - 4.30, 6.21, 8.04
-     - 0.686
-     - -0.061
+     - 4.25, 6.10, 7.86
+     - 0.801
+     - -0.070
+     - 4.60, 6.63, 8.57
+     - 0.721
+     - -0.064
    * - fast
      - slow
-     - 3.66, 5.44, 7.24
-     - 0.231
-     - +0.023
-     - 4.11, 6.09, 8.09
-     - 0.194
-     - +0.019
+     - 4.04, 5.97, 7.94
+     - 0.213
+     - +0.020
+     - 4.53, 6.69, 8.87
+     - 0.178
+     - +0.017
    * - fast
      - fast
-     - 3.70, 5.69, 7.76
-     - 0.656
-     - +0.069
-     - 4.11, 6.31, 8.61
-     - 0.655
-     - +0.069
+     - 4.04, 6.21, 8.46
+     - 0.625
+     - +0.065
+     - 4.50, 6.89, 9.38
+     - 0.625
+     - +0.065
 
-The extracted ring runs 8 to 11% slower than the schematic and bends the same way at every corner, a little more.
+The extracted ring runs 7 to 11% slower than the schematic and bends the same way at every corner, as much or more.
 The specification's limit of 0.1% is missed everywhere on the extracted ring, and the row stands on signoff/pending.
 
 Two diagnostic pairs of runs at tt, on the first drawing with a 6 um PMOS bias diode, took copies of its tuning decks

@@ -49,9 +49,8 @@ kit's sg13_lv devices and cap_cmim, and the logic is synthesisable SystemVerilog
 
 Ring 1 is drawn, and its extracted figures are in doc/layout.rst (Ring 1 layout). Every figure below comes from the
 schematic, from the signoff run of signoff/thirlo.toml in one whole CI run (`bash .ci/run` on a clean clone of commit
-106c1ef with an empty HOME, shared/ beside it). Some other runs of this machine shared it during part of that run.
-That run ended SIGNOFF FAIL, because the rows that lost their channel and first-stage figures in it were not yet on
-signoff/pending; they are now, with the figures and causes below.
+d2e5f8b with an empty HOME, shared/ beside it), which ended SIGNOFF OPEN for both configurations. Its cells, benches
+and measurement are those of this commit.
 
 The channel bench (benches/channel.sp) runs the whole IP with the logic's own dither: a supply ramp, 4 clock periods
 before reset, 20 zero-input samples for the offset, two DC levels of 17 samples at +0.6 and -0.6 of full scale, and 20
@@ -59,73 +58,73 @@ samples of a tone at the band edge starting at its trough, 79 clock periods afte
 G1 and the offset from ring 1's own frequency at the two DC levels, compares the code with G1 times the pin current
 through a 15-sample triangular window, and judges the tone at the whole-sample latency by which ring 1's own advance
 follows the input. It gives no figure while a first-stage count is not zero, or while ring 2's advance does not fit
-the measured pulse and dither within 0.15 level rms. The analysis times are ngspice's elapsed time, with six to ten
+the measured pulse and dither within 0.15 level rms. The analysis times are ngspice's elapsed time, with other
 runs sharing the machine's eight cores.
 
 | corner | mode | dc_error_pct | tone_error_pct | start_us | power_uw | ring 2 residual | analysis time (min) |
 |---|---|---|---|---|---|---|---|
-| tt | slow | no figure: ring 1 started at 6.8 us, after reset | | | | | 86 |
-| tt | fast | no figure: ring 2 residual 0.164 | | | | | 83 |
-| slow | slow | 0.48 | 2.26 | 5.6 | 10.8 | 0.118 | 85 |
-| slow | fast | 0.34 | 0.93 | 2.2 | 36.8 | 0.118 | 77 |
-| fast | slow | no figure: ring 1 started at about 12 us | | | | | 66 |
-| fast | fast | no figure: ring 2 residual 0.173 | | | | | 65 |
+| tt | slow | 1.91 | 2.96 | 9.6 | 15.3 | 0.118 | 77 |
+| tt | fast | 0.34 | 3.79 | 2.2 | 50.0 | 0.099 | 72 |
+| slow | slow | 2.29 | 1.93 | 11.6 | 11.7 | 0.105 | 82 |
+| slow | fast | 3.49 | 3.16 | 2.2 | 39.8 | 0.086 | 75 |
+| fast | slow | 1.67 | 2.84 | 9.6 | 20.8 | 0.118 | 66 |
+| fast | fast | 2.14 | 2.99 | 2.2 | 62.5 | 0.108 | 63 |
 
-The channel gives no figure at tt or at the fast corner. Ring 1 stays at its DC balance point, every node at one
-voltage, for microseconds after the supply in slow mode (design notes, Ring 1 held at its balance point at the fast
-corner), and in fast mode ring 2's advance fits the measured pulse and dither only to 0.164 and 0.173 level rms. Both
-came with the last changes to ring 1's PMOS bias diode and to the dac's cascodes (design notes, Channel at tt lost its
-figures after the ring 1 and dac changes). The channel at tt met the specification's function, DC and power rows in
-both modes in the CI run of commit 7f30947, before those changes (tone error 1.82% and 1.89%, DC error 1.51% and
-1.58%, power 14.4 and 46.9 uW in slow and fast mode); those figures no longer describe this design.
-function_typical and the channel rows stand on signoff/pending.
+The function, DC and start-up rows are met at every corner in both modes, and power_fast at tt with 0.04 uW to spare
+(49.96 uW). power_slow is missed at tt by 0.29 uW (15.29 uW): ring 2's bias leg and PMOS bias diode, four units each so
+that ring 2's PMOS gate line follows the dac within a fast-mode sample, cost 0.66 uW more in slow mode than two units
+each (design notes, Ring 2's PMOS gate line lagged the dac in fast mode). With two units each, in a copy run by
+`signoff sim` at tt, the channel gave 14.63 and 47.81 uW and ring 2 residuals of 0.114 and 0.127; that variant is not
+run at the other corners.
 
 The first-stage bench (benches/first_stage.sp) runs bias, ring 1, buffers, detector, errext, sampler and clkbuf over
 12 samples of an input ramp from -FS to +FS, and checks every sample against ring 1's own phase.
 
 | corner | mode | bad words | missing pulses | spurious pulses | worst width error | worst level slip | analysis time (min) |
 |---|---|---|---|---|---|---|---|
-| tt | slow | 0 | 0 | 0 | 0.018 | 0.000 | 13 |
-| tt | fast | 0 | 0 | 0 | 0.161 | 0.153 | 17 |
-| slow | slow | 0 | 0 | 0 | 0.075 | 0.018 | 13 |
-| slow | fast | 0 | 0 | 0 | 0.263 | 0.189 | 15 |
-| fast | slow | no figure: ring 1 still at its balance point at the first checked sample | | | | | |
-| fast | fast | 0 | 0 | 0 | 0.101 | 0.119 | 12 |
+| tt | slow | 0 | 0 | 0 | 0.019 | 0.000 | 13 |
+| tt | fast | 0 | 0 | 0 | 0.163 | 0.087 | 16 |
+| slow | slow | 0 | 0 | 0 | 0.078 | 0.000 | 14 |
+| slow | fast | 0 | 0 | 0 | 0.258 | 0.200 | 16 |
+| fast | slow | 0 | 0 | 0 | 0.035 | 0.000 | 11 |
+| fast | fast | 0 | 0 | 0 | 0.107 | 0.121 | 12 |
 
 Supply power of the first stage's blocks at tt (first-stage bench, uW); the bias block's supply carries ring 1's diode
 current:
 
 | mode | bias | ring1 | buffer | detector | errext | clock | sampler |
 |---|---|---|---|---|---|---|---|
-| slow | 6.44 | 3.64 | 0.49 | 0.32 | 0.06 | 0.23 | 0.08 |
-| fast | 21.66 | 12.87 | 0.70 | 0.73 | 0.25 | 0.90 | 0.34 |
+| slow | 6.44 | 3.84 | 0.50 | 0.34 | 0.06 | 0.23 | 0.08 |
+| fast | 21.66 | 13.48 | 0.71 | 0.76 | 0.22 | 0.90 | 0.33 |
 
 Ring 2 and the dac under known pulses and dither (benches/ring2.sp):
 
 | corner | mode | a2 | pulse gain | g_d | rho | fit residual | width spread | advance min, max |
 |---|---|---|---|---|---|---|---|---|
-| tt | slow | 3.13 | 5.33 | 1.95 | 2.73 | 0.093 | 0.093 | 3.46, 7.62 |
-| tt | fast | 3.00 | 4.00 | 1.46 | 2.74 | 0.123 | 0.000 | 3.32, 6.56 |
-| slow | slow | 3.15 | 4.57 | 1.61 | 2.84 | 0.092 | 0.069 | 3.22, 6.81 |
-| slow | fast | 2.74 | 3.12 | 1.13 | 2.78 | 0.104 | 0.021 | 2.93, 5.53 |
-| fast | slow | 2.92 | 5.22 | 1.93 | 2.71 | 0.090 | 0.114 | 3.34, 7.44 |
-| fast | fast | 2.74 | 4.50 | 1.53 | 2.95 | 0.121 | 0.004 | 3.15, 6.62 |
+| tt | slow | 3.13 | 5.38 | 1.99 | 2.71 | 0.057 | 0.089 | 3.42, 7.57 |
+| tt | fast | 3.00 | 4.03 | 1.54 | 2.62 | 0.062 | 0.001 | 3.33, 6.59 |
+| slow | slow | 3.14 | 4.61 | 1.65 | 2.80 | 0.048 | 0.066 | 3.21, 6.76 |
+| slow | fast | 2.73 | 2.99 | 1.16 | 2.58 | 0.057 | 0.026 | 2.92, 5.39 |
+| fast | slow | 2.92 | 5.19 | 1.98 | 2.62 | 0.042 | 0.108 | 3.27, 7.42 |
+| fast | fast | 2.74 | 4.50 | 1.63 | 2.76 | 0.075 | 0.004 | 3.13, 6.63 |
+
+The logic holds a2 = 3.07, g_d = 1.68 and rho = 2.73 for both modes until the dither correlator is built.
 
 Ring 1 tuning (bench tuning), slow mode / fast mode, with the spread of its 14 interval widths in levels:
 
 | corner | advance at -FS | advance at +FS | advance at zero | tuning nonlinearity (% of span) | curvature eps | interval width spread |
 |---|---|---|---|---|---|---|
-| tt | 4.47 / 4.53 | 8.88 / 9.16 | 6.66 / 6.85 | 0.168 / 0.061 | +0.017 / -0.003 | 0.017 / 0.017 |
-| slow | 4.67 / 4.30 | 8.99 / 8.04 | 6.85 / 6.21 | 0.385 / 0.686 | -0.036 / -0.061 | 0.029 / 0.018 |
-| fast | 4.11 / 4.11 | 8.09 / 8.61 | 6.09 / 6.31 | 0.194 / 0.655 | +0.019 / +0.069 | 0.008 / 0.024 |
+| tt | 4.88 / 4.92 | 9.67 / 9.87 | 7.26 / 7.40 | 0.148 / 0.140 | +0.015 / -0.012 | 0.157 / 0.155 |
+| slow | 5.03 / 4.60 | 9.65 / 8.57 | 7.38 / 6.63 | 0.415 / 0.721 | -0.039 / -0.064 | 0.152 / 0.111 |
+| fast | 4.53 / 4.50 | 8.87 / 9.38 | 6.69 / 6.89 | 0.178 / 0.625 | +0.017 / +0.065 | 0.154 / 0.130 |
 
-The tuning nonlinearity meets the specification's 0.1% only at tt in fast mode. Its bend follows the supply against
+The tuning nonlinearity misses the specification's 0.1% at every corner. Its bend follows the supply against
 the switches' gate voltages and changes sign between the corners (design notes, Tuning nonlinearity above the
 specification's limit). doc/tuning.png shows the tuning curves at tt; `make plots` (thirlo/plots.py) makes it from
 the runs of the last signoff run.
 
 A change of FAST with the logic in reset (`make fast-change`, benches/fast_change.sp, at tt on the schematic of commit
-51489f8, before the ring 1 and dac changes) took the rings to their new speed within 5% in these times:
+51489f8, before the later changes to ring 1, ring 2 and the dac) took the rings to their new speed within 5% in these times:
 
 | change | ring 1 (us) | ring 2 (us) |
 |---|---|---|
@@ -153,11 +152,11 @@ The tests that CI runs (the pytest suite, then `signoff run` on every configurat
 
 `signoff` prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item is on the pending list, signoff/pending, which .ci/run prints. make check runs the two configurations side by
-side, signoff/ring1.toml at low priority. On this 8-core machine the whole of CI took 125 minutes for commit 106c1ef,
-with other runs sharing the machine for part of it and ring1.toml not yet at low priority: 105 minutes of
-signoff/thirlo.toml's specification runs, most of them the six channel runs of 79 clock periods each (65 to 86
-minutes each at chgtol = 1e-18, with six to ten runs sharing the machine), then 19 minutes for the planted fault's six
-tuning runs. That is far more than the 75 minutes aimed at, and a channel run is more than the 30 CPU-minutes
+side, signoff/ring1.toml at low priority. On this 8-core machine the whole of CI took 113 minutes for commit d2e5f8b,
+with other runs sharing the machine for its first 45 minutes: 93 minutes of signoff/thirlo.toml's specification runs,
+most of them the six channel runs of 79 clock periods each (63 to 82 minutes each at chgtol = 1e-18), then 19 minutes
+for the planted fault's six tuning runs. signoff/ring1.toml ran beside it and ended within that time. That is far
+more than the 75 minutes aimed at, and a channel run is more than the 30 CPU-minutes
 budgeted; the design notes (Channel run time) say what was tried.
 
 Single benches at tt: `make channel`, `make first-stage`, `make ring2`, `make tuning` and `make fast-change`. `make
