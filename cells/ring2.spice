@@ -7,7 +7,7 @@ Xdiode2 IN IN VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.6
 Xdiode3 IN IN VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * pmos starve bias, the whole diode current
-Xbias_leg0 PB IN VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ four units, the whole diode current, so PB settles within a fifth of a fast-mode sample
+Xbias_leg0 PB IN VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ four units, so PB settles within a fifth of a fast-mode sample
 Xbias_leg1 PB IN VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xbias_leg2 PB IN VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xbias_leg3 PB IN VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -179,12 +179,12 @@ Unequal rising and falling intervals
 Ring 1's intervals alternated 1.08 and 0.92 levels at tt in both modes. The core alone gives 1.03 and 0.97, and the
 rest came from the PMOS starve current, which ran 7% above the NMOS one in slow mode at tt (1.10 at 1.5 uA of diode
 current, 1.00 at 12 uA), because the bias leg's drain sits at PB (0.72 V) while the diode's sits at IIN (0.26 V).
-The PMOS bias diode is now w = 7 um against the 6 um starve units, which gives 1.015 and 0.985 in slow mode and 1.009
-and 0.991 in fast mode (tuning bench, slow corner) and 1.009 and 0.991 at tt in both modes (diagnostic deck). The
-PMOS starve current is about 14% lower, so the ring's advance at zero input falls by about 7% and its supply
-current by about 5%. The 7 um diode was taken back to 6 um: with it ring 1 sat at its DC balance point after
-power-up at tt and at the fast corner (Ring 1 held at its balance point at the fast corner). The intervals alternate
-1.08 and 0.92 levels again, and no other fix is built.
+A PMOS bias diode of w = 7 um against the 6 um starve units gave 1.015 and 0.985 in slow mode and 1.009 and 0.991
+in fast mode (tuning bench, slow corner) and 1.009 and 0.991 at tt in both modes (diagnostic deck). Its PMOS starve
+current was about 14% lower, so the ring's advance at zero input fell by about 7% and its supply current by about
+5%. The diode was taken back to 6 um, because with 7 um ring 1 sat at its DC balance point after power-up at tt and
+at the fast corner (Ring 1 held at its balance point at the fast corner). The intervals alternate 1.08 and 0.92
+levels again, and no other fix is built.
 
 Start-up counted in the first tuning segment
 --------------------------------------------
@@ -621,8 +621,8 @@ by 40 mV within a sample, and PB, driven by the bias leg at a quarter of the dio
 pulse over about 100 ns and coming back over as long again. With PB lagging, the PMOS half of a dither bit's speed
 change arrives about 40 ns late, and that share spills into the next 250 ns sample. The bias leg and the PMOS bias
 diode are now four units each, so PB carries the whole diode current and settles in about 40 ns after a pulse. PB's
-voltage is unchanged, and ring 2 draws 3/4 of its diode current more: 2.75 uA in the ring 2 bench at tt in fast mode. Two units
-each gave 0.087 levels rms at tt in fast mode. The ring 2 bench at every corner, before and after:
+voltage is unchanged, and ring 2 draws 3/4 of its diode current more, 2.75 uA in the ring 2 bench at tt in fast mode.
+Two units each gave 0.087 levels rms at tt in fast mode. The ring 2 bench at every corner, before and after:
 
 .. list-table::
    :header-rows: 1

@@ -5,8 +5,8 @@ The plan was reviewed before any design work by reviewers who had only the speci
 limits. They worked concrete cases through it and reported each fault with its failing case. A second review of the
 plan added the cases R1 to R3. The table keeps each finding, the fix as built in the first transistor-level cut, and
 the run or test that covers it. A review of that cut, with the channel rerun at tt, added the cases C1 to C8, and
-the corner runs after it added C9 to C11. The review of the corners work added D1 to D3, and its channel runs D4 and D5. A finding whose covering
-run is not built yet names the pending row that holds it.
+the corner runs after it added C9 to C11. The review of the corners work added D1 to D3, and its channel runs D4 and
+D5. A finding whose covering run is not built yet names the pending row that holds it.
 
 Ordinary operation
 ------------------

@@ -6,7 +6,6 @@ import pya
 # device sizes, as in cells/ring1.spice
 NMOS_UNIT = {"w": "4u", "l": "6u"}
 PMOS_UNIT = {"w": "6u", "l": "6u"}
-BIAS_DIODE = {"w": "6u", "l": "6u"}
 NSWITCH = {"w": "1u", "l": "0.13u"}
 PSWITCH = {"w": "2u", "l": "0.13u"}
 LOAD = {"w": "15.5u", "l": "15.5u"}
@@ -14,7 +13,6 @@ LOAD = {"w": "15.5u", "l": "15.5u"}
 # drawn extents that follow from the sizes above, in um
 NMOS_W, NMOS_L = 4.0, 6.0
 PMOS_W, PMOS_L = 6.0, 6.0
-BIAS_DIODE_W = 6.0
 NSWITCH_W, PSWITCH_W = 1.0, 2.0
 LOAD_SIDE = 15.5
 
@@ -131,7 +129,7 @@ def draw(output):
     band = [nswitch_y + NSWITCH_W + 1.5 + BAND_PITCH / 2 + k * BAND_PITCH for k in range(STAGES)]
     pswitch_y = band[-1] + BAND_PITCH / 2 + 1.6
     pmos_y = pswitch_y + PSWITCH_W + 1.8
-    pmos_tracks = {f"source_p{k}": pmos_y + max(PMOS_W, BIAS_DIODE_W) + 1.0 + k * TRACK_PITCH for k in range(STAGES)}
+    pmos_tracks = {f"source_p{k}": pmos_y + PMOS_W + 1.0 + k * TRACK_PITCH for k in range(STAGES)}
     ntap_y = max(pmos_tracks.values()) + 1.0
 
     # substrate and well ties
@@ -167,9 +165,7 @@ def draw(output):
     # pmos mirror row, gates on PB below, drains to the tracks above
     for slot, name in enumerate(PMOS_ROW):
         x = pmos_left + slot * pmos_pitch
-        unit = BIAS_DIODE if name == "bias_diode" else PMOS_UNIT
-        top_y = pmos_y + (BIAS_DIODE_W if name == "bias_diode" else PMOS_W)
-        drawing.pcell("pmos", dict(unit, ng="1"), x, pmos_y)
+        drawing.pcell("pmos", dict(PMOS_UNIT, ng="1"), x, pmos_y)
         source, drain = x + 0.15, x + 0.68 + PMOS_L - 0.15
         if name == "dummy":
             centre = gate_head(drawing, x, PMOS_L, pmos_y + PMOS_W, 1)
@@ -178,7 +174,7 @@ def draw(output):
             drawing.vline("Metal1", drain, pmos_y + PMOS_W, ntap_y, 0.16)
             continue
         pb_y = gate_head(drawing, x, PMOS_L, pmos_y, -1)
-        drawing.vline("Metal1", source, top_y, ntap_y, 0.16)
+        drawing.vline("Metal1", source, pmos_y + PMOS_W, ntap_y, 0.16)
         if name == "bias_diode":
             drawing.vline("Metal1", drain, pb_y, pmos_y, 0.16)
             continue

@@ -49,8 +49,8 @@ kit's sg13_lv devices and cap_cmim, and the logic is synthesisable SystemVerilog
 
 Ring 1 is drawn, and its extracted figures are in doc/layout.rst (Ring 1 layout). Every figure below comes from the
 schematic, from the signoff run of signoff/thirlo.toml in one whole CI run (`bash .ci/run` on a clean clone of commit
-d2e5f8b with an empty HOME, shared/ beside it), which ended SIGNOFF OPEN for both configurations. Its cells, benches
-and measurement are those of this commit.
+d2e5f8b with an empty HOME, shared/ beside it), which ended SIGNOFF OPEN for both configurations. This commit differs
+from it only in comments, documents and a layout script that draws the same GDS.
 
 The channel bench (benches/channel.sp) runs the whole IP with the logic's own dither: a supply ramp, 4 clock periods
 before reset, 20 zero-input samples for the offset, two DC levels of 17 samples at +0.6 and -0.6 of full scale, and 20
