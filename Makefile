@@ -2,7 +2,7 @@ LOGIC_SOURCES = rtl/thirlo_logic.sv
 CONFIGURATIONS = $(wildcard signoff/*.toml)
 SIGNED = $(filter-out %.limits.toml,$(CONFIGURATIONS))
 
-.PHONY: all logic logic-unit test channel tuning first-stage ring2 fast-change mismatch crossed signoff check plots layout layout-plot
+.PHONY: all logic logic-unit test channel tuning first-stage ring2 fast-change mismatch crossed signoff check costs plots layout layout-plot
 
 all: logic
 
@@ -73,6 +73,11 @@ signoff: logic layout
 	exit $$status
 
 check: test signoff
+
+# analysis time and timepoints of every run of the last signoff run
+costs:
+	python3 -m thirlo.costs build/signoff/thirlo
+	python3 -m thirlo.costs build/signoff/ring1
 
 # doc/tuning.png, from the runs of the last signoff run
 plots:
