@@ -4,12 +4,15 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from thirlo.measure import LEVELS, STAGES, MeasureError, interval_widths, print_figures, read_pairs, ring_crossings
+from thirlo.measure import LEVELS, STAGES, MeasureError, print_figures, read_pairs, ring_crossings
 
 NODES = STAGES
 SEGMENTS = 9
-MINIMUM_PERIODS = 20
-SETTLE_CLOCKS = 3
+# periods that a level's window must hold; the deck's mark opens the window after each settle time
+MINIMUM_PERIODS = 1.5
+# largest change of the advance from the first period of a window to its last, in levels. The remaining
+# settling biases the advance by about as much.
+SETTLED = 0.01
 
 
 class TuningError(Exception):
@@ -53,42 +56,87 @@ def read_nodes(path):
     return data[:, 0], data[:, 1:NODES + 1], data[:, NODES + 1]
 
 
-def ordered_crossings(time, nodes, threshold):
-    """Crossings in ring order over whole periods, starting at a rising N0; c even rises, c odd falls."""
-    try:
-        times, phase = ring_crossings(time, nodes.T, threshold)
-    except MeasureError as error:
-        raise TuningError(f"ring 1: {error}") from error
-    first = int(np.argmax(np.mod(phase, LEVELS) == 0))
-    whole = (times.size - first) // LEVELS * LEVELS
-    return times[first:first + whole]
-
-
 def segment_crossings(time, nodes, mark, setup):
+    """Ordered crossing times and level numbers within each segment's window.
+
+    The crossings are ordered from the end of the window before, so the ring must be in order from before the
+    window opens; a disordered start-up before the first window is left out.
+    """
     result = []
+    opened = 0
     for segment in range(SEGMENTS):
         inside = np.nonzero(np.abs(mark - segment) < 1e-3)[0]
         if inside.size < 2:
             raise TuningError(f"segment {segment} is missing")
-        start = time[inside[0]] + SETTLE_CLOCKS / setup.clock_rate
-        keep = inside[time[inside] >= start]
-        if keep.size < 2:
-            raise TuningError(f"segment {segment} is too short")
+        if np.any(np.diff(inside) != 1) or inside[0] < opened:
+            raise TuningError(f"segment {segment} is not one window after the one before")
+        span = slice(opened, inside[-1] + 1)
+        opened = inside[-1] + 1
         try:
-            times = ordered_crossings(time[keep], nodes[keep], setup.supply / 2)
-        except TuningError as error:
-            raise TuningError(f"segment {segment}: {error}") from error
-        if len(times) < LEVELS * MINIMUM_PERIODS + 1:
-            raise TuningError(f"segment {segment} holds {len(times) // LEVELS} periods, fewer than {MINIMUM_PERIODS}")
-        result.append(times)
+            times, phase = ring_crossings(time[span], nodes[span].T, setup.supply / 2, tail=True)
+        except MeasureError as error:
+            raise TuningError(f"segment {segment}: ring 1: {error}") from error
+        if times[0] >= time[inside[0]]:
+            raise TuningError(f"segment {segment}: ring 1 is out of order at {times[0]:.4g} s, inside the window")
+        keep = (times >= time[inside[0]]) & (times <= time[inside[-1]])
+        times, phase = times[keep], phase[keep]
+        if times.size < 2 or phase[-1] - phase[0] < LEVELS * MINIMUM_PERIODS:
+            raise TuningError(f"segment {segment} holds {(phase[-1] - phase[0]) / LEVELS:.2f} periods, "
+                              f"fewer than {MINIMUM_PERIODS}")
+        result.append((times, phase))
     return result
 
 
-def advance(times, clock_rate):
-    """Levels a clock period, from whole periods of crossing 0."""
-    starts = times[::LEVELS]
-    period = (starts[-1] - starts[0]) / (len(starts) - 1)
-    return LEVELS / (period * clock_rate)
+def boundary_fit(times, phase):
+    """Least-squares line through every crossing: crossing n of boundary c lies at d[c] + b n.
+
+    Returns b, the time a level, and the offsets d. Each of the 14 boundaries keeps its own offset, so
+    unequal intervals do not tilt the line. Needs at least one whole period.
+    """
+    times = np.asarray(times, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    if times.ndim != 1 or phase.shape != times.shape or times.size < LEVELS + 1:
+        raise TuningError("a fit needs a whole period of crossings and one more")
+    if not (np.all(np.isfinite(times)) and np.all(np.diff(phase) == 1)):
+        raise TuningError("crossings to fit must be finite and in ring order")
+    boundary = np.mod(phase, LEVELS).astype(int)
+    design = np.zeros((times.size, LEVELS + 1))
+    # level numbers and times from the first crossing keep the fit well conditioned
+    design[:, 0] = phase - phase[0]
+    design[np.arange(times.size), 1 + boundary] = 1
+    coefficients = np.linalg.lstsq(design, times - times[0], rcond=None)[0]
+    level_time = float(coefficients[0])
+    if not level_time > 0:
+        raise TuningError("ring crossings do not advance in time")
+    offsets = coefficients[1:]
+    # a boundary seen once has no offset of its own to speak of; keep it on the line
+    seen = np.bincount(boundary, minlength=LEVELS) > 0
+    offsets[~seen] = np.nan
+    return level_time, offsets
+
+
+def advance(times, phase, clock_rate):
+    """Levels a clock period from the least-squares fit."""
+    level_time, _ = boundary_fit(times, phase)
+    return 1 / (level_time * clock_rate)
+
+
+def drift(times, phase, clock_rate):
+    """Advance over the last whole period of a window less that over its first, or over the second half of its
+    periods less the first half where it holds four or more."""
+    periods = int((phase[-1] - phase[0]) // LEVELS)
+    half = max(1, periods // 2) * LEVELS
+    first = phase <= phase[0] + half
+    second = phase >= phase[-1] - half
+    return advance(times[second], phase[second], clock_rate) - advance(times[first], phase[first], clock_rate)
+
+
+def widths_of(times, phase):
+    """Width of each window c, from boundary c to boundary c + 1, in levels."""
+    level_time, offsets = boundary_fit(times, phase)
+    if np.any(np.isnan(offsets)):
+        raise TuningError("interval widths need every boundary")
+    return (level_time + np.roll(offsets, -1) - offsets) / level_time
 
 
 def linearity(inputs, advances):
@@ -116,7 +164,12 @@ def measure(folder):
     time, nodes, mark = read_nodes(os.path.join(folder, "tuning_nodes.txt"))
     per_segment = segment_crossings(time, nodes, mark, setup)
     steps = np.linspace(-1, 1, SEGMENTS)
-    advances = np.array([advance(times, setup.clock_rate) for times in per_segment])
+    advances = np.array([advance(times, phase, setup.clock_rate) for times, phase in per_segment])
+    drifts = np.array([drift(times, phase, setup.clock_rate) for times, phase in per_segment])
+    worst = int(np.argmax(np.abs(drifts)))
+    if abs(drifts[worst]) > SETTLED:
+        raise TuningError(f"segment {worst} has not settled: its advance moved by {drifts[worst]:+.4f} levels "
+                          f"from the first half of its periods to the second")
 
     # u is the input over the ring bias, which is three full scales
     relative = steps / 3
@@ -126,13 +179,9 @@ def measure(folder):
         "inl_pct": linearity(steps * setup.full_scale, advances),
         "eps": curvature(relative, advances),
         "advance_zero": advances[SEGMENTS // 2],
+        "drift_max": float(np.max(np.abs(drifts))),
     }
-    middle = per_segment[SEGMENTS // 2]
-    periods = (middle.size - 1) // LEVELS
-    try:
-        widths = interval_widths(middle[:periods * LEVELS + 1])
-    except MeasureError as error:
-        raise TuningError(f"segment {SEGMENTS // 2}: {error}") from error
+    widths = widths_of(*per_segment[SEGMENTS // 2])
     for c, width in enumerate(widths):
         figures[f"width_{c}"] = width
     figures["width_spread"] = float(widths.max() - widths.min())
