@@ -4,21 +4,21 @@ Thirlo ring 1 tuning against the input current
 .param full={1e-6*(1+3*fast)}
 
 * start-up at -1.25 FS, so that -FS is reached by the same step as every other level. Each level then
-* settles for settle_step clocks and holds for its periods, at 0.8 of the nominal advance so that the
-* slowest corner still gives the measurement its periods.
+* settles for settle_step clocks and holds for its periods at 0.85 of the nominal advance; the slow corner
+* runs at 0.88 of it in fast mode. Fast mode settles more slowly in clocks.
 .param settle={12/fclk}
 .param settle_step={2+fast}
 .param periods=1.5
-.param edge=100n
-.param seg0={(settle_step+periods*14/(0.8*7*(1-1.00/3)))/fclk}
-.param seg1={(settle_step+periods*14/(0.8*7*(1-0.75/3)))/fclk}
-.param seg2={(settle_step+periods*14/(0.8*7*(1-0.50/3)))/fclk}
-.param seg3={(settle_step+periods*14/(0.8*7*(1-0.25/3)))/fclk}
-.param seg4={(settle_step+periods*14/(0.8*7*(1)))/fclk}
-.param seg5={(settle_step+periods*14/(0.8*7*(1+0.25/3)))/fclk}
-.param seg6={(settle_step+periods*14/(0.8*7*(1+0.50/3)))/fclk}
-.param seg7={(settle_step+periods*14/(0.8*7*(1+0.75/3)))/fclk}
-.param seg8={(settle_step+periods*14/(0.8*7*(1+1.00/3)))/fclk}
+.param edge={0.1/fclk}
+.param seg0={(settle_step+periods*14/(0.85*7*(1-1.00/3)))/fclk}
+.param seg1={(settle_step+periods*14/(0.85*7*(1-0.75/3)))/fclk}
+.param seg2={(settle_step+periods*14/(0.85*7*(1-0.50/3)))/fclk}
+.param seg3={(settle_step+periods*14/(0.85*7*(1-0.25/3)))/fclk}
+.param seg4={(settle_step+periods*14/(0.85*7*(1)))/fclk}
+.param seg5={(settle_step+periods*14/(0.85*7*(1+0.25/3)))/fclk}
+.param seg6={(settle_step+periods*14/(0.85*7*(1+0.50/3)))/fclk}
+.param seg7={(settle_step+periods*14/(0.85*7*(1+0.75/3)))/fclk}
+.param seg8={(settle_step+periods*14/(0.85*7*(1+1.00/3)))/fclk}
 .param end0={settle+seg0}
 .param end1={end0+seg1}
 .param end2={end1+seg2}

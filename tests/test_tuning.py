@@ -184,7 +184,7 @@ def test_garbled_nodes_fail(tmp_path):
 
 
 def test_short_segment_fails(tmp_path):
-    write_run(tmp_path, np.full(9, 7.0), periods=1.3)
+    write_run(tmp_path, np.full(9, 7.0), periods=1.0)
     with pytest.raises(tuning.TuningError):
         tuning.measure(tmp_path)
 

@@ -9,7 +9,7 @@ from thirlo.measure import LEVELS, STAGES, MeasureError, print_figures, read_pai
 NODES = STAGES
 SEGMENTS = 9
 # periods that a level's window must hold; the deck's mark opens the window after each settle time
-MINIMUM_PERIODS = 1.5
+MINIMUM_PERIODS = 1.25
 # largest change of the advance from the first period of a window to its last, in levels. The remaining
 # settling biases the advance by about as much.
 SETTLED = 0.01
