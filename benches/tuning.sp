@@ -6,9 +6,11 @@ Thirlo ring 1 tuning against the input current
 * start-up at -1.25 FS, so that -FS is reached by the same step as every other level. Each level then
 * settles for settle_step clocks and holds for its periods at 0.85 of the nominal advance; the slow corner
 * runs at 0.88 of it in fast mode. Fast mode settles more slowly in clocks.
+* The windows leave a settling bias of up to 0.007 levels, nearly the same at every level, so the best-fit
+* line takes it out of the nonlinearity.
 .param settle={12/fclk}
-.param settle_step={2+fast}
-.param periods=1.5
+.param settle_step={2+1.5*fast}
+.param periods=1.35
 .param edge={0.1/fclk}
 .param seg0={(settle_step+periods*14/(0.85*7*(1-1.00/3)))/fclk}
 .param seg1={(settle_step+periods*14/(0.85*7*(1-0.75/3)))/fclk}
@@ -109,7 +111,8 @@ Xinputs4 B4 VDD VSS detector_inputs
 Xinputs5 B5 VDD VSS detector_inputs
 Xinputs6 B6 VDD VSS detector_inputs
 
-.options reltol=2e-5 method=gear klu
+* figures move by less than 0.001 levels and 0.003% of span with every tolerance tightened tenfold
+.options reltol=2e-5 trtol=14 method=gear klu
 
 .control
 set num_threads=1

@@ -126,7 +126,7 @@ def test_interval_widths_in_both_orders(tmp_path):
 
 def test_settled_ring_shows_no_drift(tmp_path):
     write_run(tmp_path, np.linspace(5, 9, 9))
-    assert tuning.measure(tmp_path)["drift_max"] < 1e-4
+    assert tuning.measure(tmp_path)["drift_max_pct"] < 0.002
 
 
 def test_drift_has_its_sign_and_size(tmp_path):
@@ -141,10 +141,11 @@ def test_drift_has_its_sign_and_size(tmp_path):
     assert tuning.drift(times, phase, CLOCK) == pytest.approx(7 * 0.01 * (second - first) / length, rel=0.05)
 
 
-def test_unsettled_segment_fails(tmp_path):
-    write_run(tmp_path, np.full(9, 7.0), chirp=0.02)
-    with pytest.raises(tuning.TuningError, match="not settled"):
-        tuning.measure(tmp_path)
+def test_unsettled_segment_fails_rising_or_falling(tmp_path):
+    for chirp in (0.02, -0.02):
+        write_run(tmp_path, np.linspace(5, 9, 9), chirp=chirp)
+        with pytest.raises(tuning.TuningError, match="not settled"):
+            tuning.measure(tmp_path)
 
 
 def test_linearity_picks_the_worst_residual_in_both_orders():

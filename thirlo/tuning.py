@@ -10,9 +10,9 @@ NODES = STAGES
 SEGMENTS = 9
 # periods that a level's window must hold; the deck's mark opens the window after each settle time
 MINIMUM_PERIODS = 1.25
-# largest change of the advance from the first period of a window to its last, in levels. The remaining
-# settling biases the advance by about as much.
-SETTLED = 0.01
+# largest change of the advance from the first period of a window to its last, as a fraction of the
+# advance. The settling that remains biases the advance by about as much.
+SETTLED = 0.002
 
 
 class TuningError(Exception):
@@ -165,11 +165,11 @@ def measure(folder):
     per_segment = segment_crossings(time, nodes, mark, setup)
     steps = np.linspace(-1, 1, SEGMENTS)
     advances = np.array([advance(times, phase, setup.clock_rate) for times, phase in per_segment])
-    drifts = np.array([drift(times, phase, setup.clock_rate) for times, phase in per_segment])
+    drifts = np.array([drift(times, phase, setup.clock_rate) for times, phase in per_segment]) / advances
     worst = int(np.argmax(np.abs(drifts)))
     if abs(drifts[worst]) > SETTLED:
-        raise TuningError(f"segment {worst} has not settled: its advance moved by {drifts[worst]:+.4f} levels "
-                          f"from the first half of its periods to the second")
+        raise TuningError(f"segment {worst} has not settled: its advance moved by {100 * drifts[worst]:+.3f}% "
+                          f"from the first period of its window to the last")
 
     # u is the input over the ring bias, which is three full scales
     relative = steps / 3
@@ -179,7 +179,7 @@ def measure(folder):
         "inl_pct": linearity(steps * setup.full_scale, advances),
         "eps": curvature(relative, advances),
         "advance_zero": advances[SEGMENTS // 2],
-        "drift_max": float(np.max(np.abs(drifts))),
+        "drift_max_pct": float(100 * np.max(np.abs(drifts))),
     }
     widths = widths_of(*per_segment[SEGMENTS // 2])
     for c, width in enumerate(widths):
