@@ -10,7 +10,7 @@ Thirlo ring 1 tuning against the input current
 * line takes it out of the nonlinearity.
 .param settle={12/fclk}
 .param settle_step={2+1.5*fast}
-.param periods=1.35
+.param periods={1.35+0.15*fast}
 .param edge={0.1/fclk}
 .param seg0={(settle_step+periods*14/(0.85*7*(1-1.00/3)))/fclk}
 .param seg1={(settle_step+periods*14/(0.85*7*(1-0.75/3)))/fclk}
