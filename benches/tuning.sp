@@ -4,23 +4,23 @@ Thirlo ring 1 tuning against the input current
 .param full={1e-6*(1+3*fast)}
 
 * start-up at -1.25 FS, so that -FS is reached by the same step as every other level. Each level then
-* settles for settle_step clocks and holds for its periods at 0.85 of the nominal advance; the slow corner
-* runs at 0.88 of it in fast mode. Fast mode settles more slowly in clocks.
+* settles for settle_step clocks and holds for its periods at 0.75 of the nominal advance; the extracted ring
+* runs at 0.80 of it at the fast corner in slow mode. Fast mode settles more slowly in clocks.
 * The windows leave a settling bias of up to 0.007 levels, nearly the same at every level, so the best-fit
 * line takes it out of the nonlinearity.
 .param settle={12/fclk}
 .param settle_step={2+1.5*fast}
 .param periods={1.35+0.15*fast}
 .param edge={0.1/fclk}
-.param seg0={(settle_step+periods*14/(0.85*7*(1-1.00/3)))/fclk}
-.param seg1={(settle_step+periods*14/(0.85*7*(1-0.75/3)))/fclk}
-.param seg2={(settle_step+periods*14/(0.85*7*(1-0.50/3)))/fclk}
-.param seg3={(settle_step+periods*14/(0.85*7*(1-0.25/3)))/fclk}
-.param seg4={(settle_step+periods*14/(0.85*7*(1)))/fclk}
-.param seg5={(settle_step+periods*14/(0.85*7*(1+0.25/3)))/fclk}
-.param seg6={(settle_step+periods*14/(0.85*7*(1+0.50/3)))/fclk}
-.param seg7={(settle_step+periods*14/(0.85*7*(1+0.75/3)))/fclk}
-.param seg8={(settle_step+periods*14/(0.85*7*(1+1.00/3)))/fclk}
+.param seg0={(settle_step+periods*14/(0.75*7*(1-1.00/3)))/fclk}
+.param seg1={(settle_step+periods*14/(0.75*7*(1-0.75/3)))/fclk}
+.param seg2={(settle_step+periods*14/(0.75*7*(1-0.50/3)))/fclk}
+.param seg3={(settle_step+periods*14/(0.75*7*(1-0.25/3)))/fclk}
+.param seg4={(settle_step+periods*14/(0.75*7*(1)))/fclk}
+.param seg5={(settle_step+periods*14/(0.75*7*(1+0.25/3)))/fclk}
+.param seg6={(settle_step+periods*14/(0.75*7*(1+0.50/3)))/fclk}
+.param seg7={(settle_step+periods*14/(0.75*7*(1+0.75/3)))/fclk}
+.param seg8={(settle_step+periods*14/(0.75*7*(1+1.00/3)))/fclk}
 .param end0={settle+seg0}
 .param end1={end0+seg1}
 .param end2={end1+seg2}

@@ -59,19 +59,19 @@ def read_nodes(path):
 def segment_crossings(time, nodes, mark, setup):
     """Ordered crossing times and level numbers within each segment's window.
 
-    The crossings are ordered from the end of the window before, so the ring must be in order from before the
-    window opens; a disordered start-up before the first window is left out.
+    The crossings are ordered from the opening of the window before, so the ring must stay in order through
+    each step; a disordered start-up before the first window is left out.
     """
     result = []
-    opened = 0
+    opened, closed = 0, 0
     for segment in range(SEGMENTS):
         inside = np.nonzero(np.abs(mark - segment) < 1e-3)[0]
         if inside.size < 2:
             raise TuningError(f"segment {segment} is missing")
-        if np.any(np.diff(inside) != 1) or inside[0] < opened:
+        if np.any(np.diff(inside) != 1) or inside[0] < closed:
             raise TuningError(f"segment {segment} is not one window after the one before")
         span = slice(opened, inside[-1] + 1)
-        opened = inside[-1] + 1
+        opened, closed = inside[0], inside[-1] + 1
         try:
             times, phase = ring_crossings(time[span], nodes[span].T, setup.supply / 2, tail=True)
         except MeasureError as error:
