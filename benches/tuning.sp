@@ -111,8 +111,7 @@ Xinputs4 B4 VDD VSS detector_inputs
 Xinputs5 B5 VDD VSS detector_inputs
 Xinputs6 B6 VDD VSS detector_inputs
 
-* figures move by less than 0.001 levels and 0.003% of span with every tolerance tightened tenfold
-.options reltol=2e-5 trtol=14 method=gear klu
+.options reltol=2e-5 method=gear klu
 
 .control
 set num_threads=1
