@@ -11,8 +11,8 @@ SEGMENTS = 9
 # periods that a level's window must hold; the deck's mark opens the window after each settle time
 MINIMUM_PERIODS = 1.2
 # largest change of the advance from the first period of a window to its last, as a fraction of the
-# advance. The settling that remains biases the advance by about as much.
-SETTLED = 0.002
+# advance. The settling that remains biases the window's advance by about half as much.
+SETTLED = 0.003
 
 
 class TuningError(Exception):
