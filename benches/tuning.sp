@@ -6,7 +6,7 @@ Thirlo ring 1 tuning against the input current
 * start-up at -1.25 FS, so that -FS is reached by the same step as every other level. Each level then
 * settles for settle_step clocks and holds for its periods at 0.75 of the nominal advance; the extracted ring
 * runs at 0.80 of it at the fast corner in slow mode. Fast mode settles more slowly in clocks.
-* The windows leave a settling bias of up to 0.007 levels, nearly the same at every level, so the best-fit
+* The windows leave a settling bias of up to 0.005 levels, nearly the same at every level, so the best-fit
 * line takes it out of the nonlinearity.
 .param settle={12/fclk}
 .param settle_step={2+1.5*fast}
