@@ -111,6 +111,8 @@ Xinputs4 B4 VDD VSS detector_inputs
 Xinputs5 B5 VDD VSS detector_inputs
 Xinputs6 B6 VDD VSS detector_inputs
 
+* with every tolerance tightened tenfold the advances rose together by 0.002 to 0.006 levels and the
+* nonlinearity moved by 0.001% of span
 .options reltol=2e-5 method=gear klu
 
 .control
