@@ -109,7 +109,7 @@ def boundary_fit(times, phase):
     if not level_time > 0:
         raise TuningError("ring crossings do not advance in time")
     offsets = coefficients[1:]
-    # a boundary seen once has no offset of its own to speak of; keep it on the line
+    # a boundary that the window never crossed has no offset
     seen = np.bincount(boundary, minlength=LEVELS) > 0
     offsets[~seen] = np.nan
     return level_time, offsets
