@@ -1,22 +1,33 @@
-first_stage: bias, ring 1, buffers, detector, errext, sampler and clkbuf over an input ramp
+first_stage: bias, ring 1, buffers, detector, errext, sampler and clkbuf at a dc input near the boundaries and over a ramp
 
 .param fast=0
 .param fs={1e6*(1+3*fast)}
 .param ts={1/fs}
 .param fullscale={1u*(1+3*fast)}
 .param tramp=1u
-.param tclock=2u
-.param tcount={tclock+(3+3*fast)*ts+ts/2}
-.param samples=12
-.param tstop={tcount+samples*ts}
-.csparam tcount={tcount}
+.param tclock={2u-0.25u*fast}
+.param settle={2-fast}
+.param ramp_samples={5-fast}
+
+* fast mode: 16 samples at a dc input where ring 1 advances 5.00 levels a sample at the fast corner, so the 14 after
+* the input has settled step through every boundary; the clock's phase puts CLKA within 0.1 level of each. A change
+* to ring 1, the bias or the solver moves both, and boundaries_reached falls.
+.param boundary_samples={16*fast}
+.param boundary_level=-0.6375
+.param boundary_input={boundary_level*fullscale}
+.param tphase={-13.9n*fast}
+
+.param tcount={tclock+(settle+0.5)*ts}
+.param tramp_start={tcount+boundary_samples*ts}
+.param tstop={tramp_start+ramp_samples*ts+ts/4}
+.csparam tfirst={tcount+tphase}
 .csparam tstop={tstop}
 
 .include $ROOT/cells/detector.spice
 .include $ROOT/cells/errext.spice
 .include $ROOT/cells/sampler.spice
 
-* one supply a block, for the current breakdown
+* one supply a block
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
 vsupply_ring1 vdd_ring1 0 pwl(0 0 {tramp} {vdd})
 vsupply_buffer vdd_buffer 0 pwl(0 0 {tramp} {vdd})
@@ -25,9 +36,10 @@ vsupply_errext vdd_errext 0 pwl(0 0 {tramp} {vdd})
 vsupply_clock vdd_clock 0 pwl(0 0 {tramp} {vdd})
 vsupply_sampler vdd_sampler 0 pwl(0 0 {tramp} {vdd})
 
-* photodiode, 2 pF and 1 GOhm beside it and 100 Ohm of wire to the pin; a ramp over the whole range moves
-* every level's remainder
-iphoto 0 photo pwl(0 0 {tcount-2*ts} 0 {tcount-ts} {-fullscale} {tstop} {fullscale})
+* photodiode, 2 pF and 1 GOhm beside it and 100 Ohm of wire to the pin; the dc level, then a ramp over the whole
+* range
+iphoto 0 photo pwl(0 0 {tcount-ts} 0 {tcount-ts/2} {boundary_input} {tramp_start} {boundary_input}
++ {tramp_start+10n} {-fullscale} {tramp_start+ramp_samples*ts} {fullscale})
 cphoto photo 0 2p
 rphoto photo 0 1g
 rwire photo iin 100
@@ -38,7 +50,7 @@ rref iref 0 100meg
 cref iref 0 1p
 
 * clock and mode
-vclock clock_source 0 pulse(0 {vdd} {tclock+ts/2} 1n 1n {ts/2-1n} {ts})
+vclock clock_source 0 pulse(0 {vdd} {tclock+ts/2+tphase} 1n 1n {ts/2-1n} {ts})
 rclock clock_source clk 1k
 cclock clk 0 100f
 vfast fast_source 0 pwl(0 0 {tramp} {fast*vdd})
@@ -86,13 +98,12 @@ cph1_13 ph1_13 0 5f
 .control
 set num_threads=1
 set filetype=binary
-save i(vsupply) i(vsupply_ring1) i(vsupply_buffer) i(vsupply_detector) i(vsupply_errext)
-+ i(vsupply_clock) i(vsupply_sampler) v(clka) v(pulse) v(n10) v(n11) v(n12) v(n13) v(n14) v(n15) v(n16)
+save v(clka) v(pulse) v(n10) v(n11) v(n12) v(n13) v(n14) v(n15) v(n16)
 + v(ph1_0) v(ph1_1) v(ph1_2) v(ph1_3) v(ph1_4) v(ph1_5) v(ph1_6) v(ph1_7) v(ph1_8) v(ph1_9) v(ph1_10) v(ph1_11)
 + v(ph1_12) v(ph1_13)
 tran 1n $&tstop 0 5n
 write first_stage.raw
-echo "window $&tcount $&tstop"
+echo "window $&tfirst $&tstop"
 rusage all
 .endc
 .end

@@ -7,7 +7,6 @@ from thirlo import measure, rawfile
 
 RING1 = [f"v(n1{i})" for i in range(measure.STAGES)]
 WORDS = [f"v(ph1_{k})" for k in range(measure.LEVELS)]
-SUPPLIES = ("bias", "ring1", "buffer", "detector", "errext", "clock", "sampler")
 
 # the detector decides on the buffers' outputs, which lag the nodes' vdd/2 crossings by up to a quarter
 # of a level in fast mode at tt, so a good word's level may lie this far behind the ring's own phase
@@ -16,6 +15,9 @@ LEVEL_TOLERANCE = 0.4
 
 # a pulse starts 0.3 to 2 ns after CLKA rises over the corners; one that starts later was not set by CLKA
 PULSE_DELAY = 5e-9
+
+# CLKA this close to a boundary, in levels, counts as reaching it; latch_r can race CLKB only within about 1 ns
+BOUNDARY_REACH = 0.1
 
 
 class FirstStageError(Exception):
@@ -45,8 +47,9 @@ def check(time, clka, pulse, words, ring, threshold, start, stop):
 
     At each CLKA edge the PH1 word must decode to the level in which ring 1's own phase lies, and the pulse
     must start within PULSE_DELAY of the edge and end on the rising crossing that the level sets (two levels on from an
-    even level, three from an odd one). Returns the counts, the worst pulse-width error in levels and the
-    furthest that ring 1's phase lay outside a good word's level.
+    even level, three from an odd one). Returns the counts, the worst pulse-width error in levels, the worst
+    departure of a width error from the mean of all of them, the furthest that ring 1's phase lay outside a good
+    word's level, and how many of the 14 boundaries CLKA came within BOUNDARY_REACH of.
     """
     axis = np.asarray(time, dtype=float)
     edges = measure.crossing_times(axis, clka, threshold, 1)
@@ -69,10 +72,14 @@ def check(time, clka, pulse, words, ring, threshold, start, stop):
 
     bad = 0
     missing = 0
-    worst = 0.0
     slip = 0.0
+    errors = []
+    nearest = np.full(measure.LEVELS, np.inf)
+    half = measure.LEVELS / 2
     for edge, following in zip(edges[:-1], edges[1:]):
         at_edge = float(np.interp(edge, crossings, phase))
+        offsets = np.mod(at_edge - np.arange(measure.LEVELS) + half, measure.LEVELS) - half
+        nearest = np.minimum(nearest, np.abs(offsets))
         level = decode(word_at(axis, words, following - 0.02 * period, threshold))
         if level is None:
             bad += 1
@@ -94,15 +101,25 @@ def check(time, clka, pulse, words, ring, threshold, start, stop):
             continue
         end_phase = boundary + 2 + int(boundary) % 2
         width = np.interp(ended[0], crossings, phase) - np.interp(started[0], crossings, phase)
-        worst = max(worst, abs(width - (end_phase - at_edge)))
+        errors.append(width - (end_phase - at_edge))
 
+    # a width error common to every pulse cancels in the noise-cancellation filter's difference
+    errors = np.array(errors)
+    if errors.size < 2:
+        raise FirstStageError(f"{errors.size} pulse widths measured over {edges.size - 1} samples ({bad} bad words, "
+                              f"{missing} missing pulses)")
+    worst = float(np.max(np.abs(errors)))
+    spread = float(np.max(np.abs(errors - errors.mean())))
     return {
         "samples": edges.size - 1,
         "words_bad": bad,
         "pulses_missing": missing,
         "pulses_spurious": spurious,
         "width_error_max": worst,
+        "width_deviation_max": spread,
         "level_slip_max": slip,
+        "boundaries_reached": int(np.count_nonzero(nearest <= BOUNDARY_REACH)),
+        "boundary_distance_max": float(nearest.max()),
     }
 
 
@@ -121,16 +138,9 @@ def analyse(folder, vdd):
     start, stop = read_window(os.path.join(folder, "run.log"))
     waves = rawfile.read(os.path.join(folder, "first_stage.raw"))
     time = vector(waves, "time")
-    figures = check(time, vector(waves, "v(clka)"), vector(waves, "v(pulse)"),
-                    [vector(waves, name) for name in WORDS], [vector(waves, name) for name in RING1],
-                    vdd / 2, start, stop)
-
-    # supply power a block; the bias block's supply carries ring 1's diode current too
-    for block in SUPPLIES:
-        source = "i(vsupply)" if block == "bias" else f"i(vsupply_{block})"
-        power = measure.mean_power(time, -vector(waves, source), vdd, start, min(stop, time[-1]))
-        figures[f"power_{block}_uw"] = power * 1e6
-    return figures
+    return check(time, vector(waves, "v(clka)"), vector(waves, "v(pulse)"),
+                 [vector(waves, name) for name in WORDS], [vector(waves, name) for name in RING1],
+                 vdd / 2, start, stop)
 
 
 def main():
