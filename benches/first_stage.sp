@@ -1,4 +1,4 @@
-first_stage: bias, ring 1, buffers, detector, errext, sampler and clkbuf at a dc input near the boundaries and over a ramp
+first_stage: bias, ring 1, buffers, detector, errext, sampler and clkbuf at both ends of the input range
 
 .param fast=0
 .param fs={1e6*(1+3*fast)}
@@ -7,7 +7,8 @@ first_stage: bias, ring 1, buffers, detector, errext, sampler and clkbuf at a dc
 .param tramp=1u
 .param tclock={2u-0.25u*fast}
 .param settle={2-fast}
-.param ramp_samples={5-fast}
+.param low_samples={2-2*fast}
+.param high_samples=2
 
 * fast mode: 16 samples at a dc input where ring 1 advances 5.00 levels a sample at the fast corner, so the 14 after
 * the input has settled step through every boundary; the clock's phase puts CLKA within 0.1 level of each. A change
@@ -18,8 +19,9 @@ first_stage: bias, ring 1, buffers, detector, errext, sampler and clkbuf at a dc
 .param tphase={-13.9n*fast}
 
 .param tcount={tclock+(settle+0.5)*ts}
-.param tramp_start={tcount+boundary_samples*ts}
-.param tstop={tramp_start+ramp_samples*ts+ts/4}
+.param first_input={boundary_input*fast-fullscale*(1-fast)}
+.param thigh={tcount+(boundary_samples+low_samples)*ts+20n}
+.param tstop={thigh+high_samples*ts+ts/4}
 .csparam tfirst={tcount+tphase}
 .csparam tstop={tstop}
 
@@ -36,10 +38,9 @@ vsupply_errext vdd_errext 0 pwl(0 0 {tramp} {vdd})
 vsupply_clock vdd_clock 0 pwl(0 0 {tramp} {vdd})
 vsupply_sampler vdd_sampler 0 pwl(0 0 {tramp} {vdd})
 
-* photodiode, 2 pF and 1 GOhm beside it and 100 Ohm of wire to the pin; the dc level, then a ramp over the whole
-* range
-iphoto 0 photo pwl(0 0 {tcount-ts} 0 {tcount-ts/2} {boundary_input} {tramp_start} {boundary_input}
-+ {tramp_start+10n} {-fullscale} {tramp_start+ramp_samples*ts} {fullscale})
+* photodiode, 2 pF and 1 GOhm beside it and 100 Ohm of wire to the pin. Ring 1 follows a step of the input within
+* about a sample and a ramp by about a sample's lag, so the ends of the range are held as steps.
+iphoto 0 photo pwl(0 0 {tcount-ts} 0 {tcount-ts/2} {first_input} {thigh} {first_input} {thigh+10n} {fullscale})
 cphoto photo 0 2p
 rphoto photo 0 1g
 rwire photo iin 100
