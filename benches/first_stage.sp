@@ -13,8 +13,9 @@ first_stage: bias, ring 1, buffers, detector, errext, sampler and clkbuf at both
 .param high_samples=2
 
 * fast mode: 16 samples at a dc input where ring 1 advances 5.00 levels a sample at the fast corner, so the 14 after
-* the input has settled step through every boundary; the clock's phase puts CLKA within 0.1 level of each. A change
-* to ring 1, the bias or the solver moves both, and boundaries_reached falls.
+* the input has settled step through every boundary, and a clock phase that puts CLKA within 0.1 level of each. Any
+* change to the circuit moves ring 1's phase from start-up on (rewiring errext's resets moved it by 5.5 levels), and
+* boundaries_reached falls until both are set again.
 .param boundary_samples={16*fast}
 .param boundary_level=-0.6375
 .param boundary_input={boundary_level*fullscale}
