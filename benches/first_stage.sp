@@ -6,8 +6,8 @@ first_stage: bias, ring 1, buffers, detector, errext, sampler and clkbuf at both
 .param fullscale={1u*(1+3*fast)}
 .param tramp=1u
 .param tclock={2u-0.25u*fast}
-* slow mode: ring 1 runs in order only from 3.6 to 3.8 us, and at tt a pulse that CLKA set at 3.5 us lasted until
-* 4.8 us, so counting starts at 5.5 us
+* slow mode: ring 1 runs in order only from 2.2 to 3.8 us over the corners, and at tt a pulse that CLKA set at 3.5 us
+* lasted until 4.8 us, so counting starts at 5.5 us
 .param settle={3-2*fast}
 .param low_samples={2-2*fast}
 .param high_samples=2
