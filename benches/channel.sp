@@ -1,4 +1,4 @@
-channel: thirlo with the logic's dither, supply ramp, zero-input offset, two dc levels and a tone
+channel: thirlo with the logic's dither, supply ramp, zero-input offset, one dc level and a tone from it
 
 .param fast=0
 .param fs={1e6*(1+3*fast)}
@@ -10,17 +10,14 @@ channel: thirlo with the logic's dither, supply ramp, zero-input offset, two dc 
 .include $ROOT/build/logic/channel.inc
 .param tfirst={(1-fast)*tfirst_0+fast*tfirst_1}
 .param treset={(1-fast)*treset_0+fast*treset_1}
-.param tlevel1={(1-fast)*tlevel1_0+fast*tlevel1_1}
-.param tlevel2={(1-fast)*tlevel2_0+fast*tlevel2_1}
+.param tlevel={(1-fast)*tlevel_0+fast*tlevel_1}
 .param ttone={(1-fast)*ttone_0+fast*ttone_1}
 .param tstop={(1-fast)*tstop_0+fast*tstop_1}
-.param level1={0.6*fullscale}
-.param level2={-0.6*fullscale}
+.param dclevel={-0.6*fullscale}
 .param amplitude={0.89*fullscale}
 .csparam tstop={tstop}
 .csparam treset={treset}
-.csparam tlevel1={tlevel1}
-.csparam tlevel2={tlevel2}
+.csparam tlevel={tlevel}
 .csparam ttone={ttone}
 
 .include $ROOT/cells/detector.spice
@@ -34,10 +31,9 @@ vsupply vdd 0 pwl(0 0 {tramp} {vdd})
 
 * photodiode, 2 pF and 1 GOhm beside it and 100 Ohm of wire to the pin. With the capacitance on the pin side the
 * photodiode node had none, and the transient stopped there with "timestep too small".
-iphoto 0 photo pwl(0 0 {tlevel1} 0 {tlevel1+10n} {level1} {tlevel2} {level1} {tlevel2+10n} {level2}
-+ {ttone} {level2} {ttone+10n} 0)
-* the tone runs from its trough for most of a half cycle at the band edge
-btone 0 photo i = {-amplitude}*cos(2*pi*{fs/64}*(time-{ttone}))*u(time-{ttone})
+* the tone at the band edge rises from the dc level at its steepest, with no step for ring 1 to settle from
+iphoto 0 photo pwl(0 0 {tlevel} 0 {tlevel+10n} {dclevel})
+btone 0 photo i = {amplitude}*sin(2*pi*{fs/64}*(time-{ttone}))*u(time-{ttone})
 cphoto photo 0 2p
 rphoto photo 0 1g
 vsense photo wire 0
@@ -99,7 +95,7 @@ save v(vdd) i(vsupply) i(vsense) v(clk) v(rst_n) v(dither) v(xdut.clka) v(xdut.p
 + v(xdut.n20) v(xdut.n21) v(xdut.n22) v(xdut.n23) v(xdut.n24) v(xdut.n25) v(xdut.n26)
 tran 1n $&tstop 0 5n
 write channel.raw
-echo "schedule $&treset $&tlevel1 $&tlevel2 $&ttone $&tstop"
+echo "schedule $&treset $&tlevel $&ttone $&tstop"
 rusage all
 .endc
 .end

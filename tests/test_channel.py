@@ -46,13 +46,13 @@ def test_raw_missing_or_garbled_fails(tmp_path):
 
 def test_schedule(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("noise\nschedule 1e-5 5.4e-5 7e-5 8.6e-5 1.56e-4\n")
+    log.write_text("noise\nschedule 1e-5 3e-5 4.6e-5 5.8e-5\n")
     schedule = channel.read_schedule(log)
-    assert schedule["reset"] == 1e-5 and schedule["stop"] == 1.56e-4
+    assert schedule["reset"] == 1e-5 and schedule["level"] == 3e-5 and schedule["stop"] == 5.8e-5
 
 
-@pytest.mark.parametrize("text", ["", "schedule 1 2 3\n", "schedule 1 2 x 4 5\n", "schedule 1 3 2 4 5\n",
-                                  "schedule 1 2 3 4 5\nschedule 1 2 3 4 5\n"])
+@pytest.mark.parametrize("text", ["", "schedule 1 2 3\n", "schedule 1 2 3 4 5\n", "schedule 1 x 3 4\n",
+                                  "schedule 1 3 2 4\n", "schedule 1 2 3 4\nschedule 1 2 3 4\n"])
 def test_schedule_garbled_fails(tmp_path, text):
     log = tmp_path / "run.log"
     log.write_text(text)
@@ -74,7 +74,7 @@ def test_sample_means_known_answer():
 
 
 def test_analyse_missing_run_fails(tmp_path):
-    (tmp_path / "run.log").write_text("schedule 1e-5 5.4e-5 7e-5 8.6e-5 1.56e-4\n")
+    (tmp_path / "run.log").write_text("schedule 1e-5 3e-5 4.6e-5 5.8e-5\n")
     with pytest.raises(rawfile.RawFileError):
         channel.analyse(str(tmp_path), 1.2, 0)
 
@@ -206,3 +206,47 @@ def test_ring_latency_needs_a_whole_window():
     assert channel.ring_latency(advance, current, 2.4e6, 7.0, 1e-6) == 1
     with pytest.raises(channel.ChannelError):
         channel.ring_latency(advance[:14], current[:14], 2.4e6, 7.0, 1e-6)
+
+
+@pytest.mark.parametrize("delay", [0, 1, 2])
+def test_ring_latency_with_matched_window(delay):
+    samples = np.arange(18)
+    current = -0.89e-6 * np.cos(2 * np.pi * np.maximum(samples - 5, 0) / 64)
+    g1 = 2.4e6
+    advance = 7.0 + g1 * np.concatenate((np.full(delay, current[0]), current[:current.size - delay]))
+    window = measure.matched_weights(11)
+    assert channel.ring_latency(advance, current, g1, 7.0, 1e-6, weights=window) == delay
+    with pytest.raises(channel.ChannelError):
+        channel.ring_latency(advance[:10], current[:10], g1, 7.0, 1e-6, weights=window)
+
+
+def test_remainder():
+    assert channel.remainder(np.array([3.25, -0.25, 14.0])) == pytest.approx([0.25, 0.75, 0.0])
+
+
+def logged_code(gain, offset, samples=30, seed=7):
+    rng = np.random.default_rng(seed)
+    decoded1 = rng.integers(4, 10, samples).astype(float)
+    estimate_step = np.round(rng.uniform(-2.0, 2.0, samples) * 1024) / 1024
+    return decoded1, estimate_step, decoded1 + gain * estimate_step - offset
+
+
+@pytest.mark.parametrize("gain", [1.0, 0.0, -1.0, 0.5])
+def test_filter_gain_known_answer(gain):
+    decoded1, estimate_step, code = logged_code(gain, 6.42)
+    coded = np.arange(code.size) >= 10
+    code[:10] = 0.0
+    assert channel.filter_gain(code, decoded1, estimate_step, coded) == pytest.approx((gain, 6.42))
+
+
+def test_filter_gain_rejects_a_code_of_another_form():
+    decoded1, estimate_step, code = logged_code(1.0, 6.42)
+    coded = np.ones(code.size, dtype=bool)
+    broken = code.copy()
+    broken[12] += 0.25
+    with pytest.raises(channel.ChannelError):
+        channel.filter_gain(broken, decoded1, estimate_step, coded)
+    with pytest.raises(channel.ChannelError):
+        channel.filter_gain(code, decoded1, estimate_step, np.arange(code.size) < 3)
+    with pytest.raises(channel.ChannelError):
+        channel.filter_gain(code, decoded1, np.zeros_like(estimate_step), coded)

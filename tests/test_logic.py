@@ -125,3 +125,38 @@ def test_dither_source_follows_the_logic():
     assert points[1].split() == ["2e-06", "0"]
     assert points[2].split() == [f"{2e-6 + logic.EDGE:.12g}", "1.2"]
     assert points[4].split() == [f"{4e-6 + logic.EDGE:.12g}", "0"]
+
+
+def varied_events(count):
+    """Rising edges each microsecond; ring 1 advances 4 to 8 levels and ring 2 three or four a sample."""
+    rng = np.random.default_rng(11)
+    level, state = 3, 1
+    events = [(0.0, 0, 0, 0, 0)]
+    for n in range(count):
+        rise = n * 1e-6 + 0.5e-9
+        level = (level + int(rng.integers(4, 9))) % 14
+        state = (state + int(rng.integers(3, 5))) % 14
+        words = (1 << level, ring2_word(state))
+        events.append((rise, 1, int(rise > 2.2e-6), *events[-1][3:]))
+        events.append((rise + 3e-9, 1, int(rise > 2.2e-6), *words))
+        events.append((rise + 500e-9, 0, int(rise + 500e-9 > 2.2e-6), *words))
+    return events
+
+
+def test_held_edges_reach_the_last_samples(tmp_path):
+    build_logic()
+    (tmp_path / "full").mkdir()
+    (tmp_path / "cut").mkdir()
+    full = measure.read_logic_log(logic.replay(str(tmp_path / "full"), varied_events(48))[0])
+    events = varied_events(40)
+    held = logic.held_events(events, 1e-6)
+    assert len(held) == len(events) + logic.HOLD_EDGES
+    assert [event[1] for event in held[-4:]] == [1, 0, 1, 0] and held[-1][3:] == events[-1][3:]
+    cut = measure.read_logic_log(logic.replay(str(tmp_path / "cut"), held)[0])
+    # the last real rising edge is at 39.0005 us; every sample logged before it matches the longer run
+    good = cut["time_ns"] < 39000.0
+    assert np.count_nonzero(good) > 30 and cut["time_ns"][good][-1] == pytest.approx(38000.5, abs=1.0)
+    assert np.array_equal(cut["code"][good], full["code"][:np.count_nonzero(good)])
+    assert np.any(full["code"][:np.count_nonzero(good)] != 0)
+    with pytest.raises(logic.LogicError):
+        logic.held_events(events[:1], 1e-6)

@@ -415,3 +415,113 @@ def test_node_crossings_keep_real_edges():
     wave = VDD * (np.sin(2 * np.pi * 1e6 * time) > 0)
     rises, falls = measure.node_crossings(time, wave, VDD / 2)
     assert len(rises) == 4 and len(falls) == 4
+
+
+# matched window
+
+def test_matched_weights_shape():
+    weights = measure.matched_weights(11)
+    assert weights.sum() == pytest.approx(1.0)
+    assert weights == pytest.approx(weights[::-1])
+    assert np.argmax(weights) == 5 and np.all(weights > 0)
+
+
+def second_difference_norm(weights):
+    return np.linalg.norm(np.diff(np.concatenate(([0.0, 0.0], weights, [0.0, 0.0])), 2))
+
+
+def test_matched_weights_beat_triangular_on_second_order_noise():
+    matched = measure.matched_weights(11)
+    assert second_difference_norm(matched) < 0.7 * second_difference_norm(measure.triangular_weights(11))
+    # and an 11-sample matched mean beats the 13-sample triangular one
+    assert second_difference_norm(matched) < second_difference_norm(measure.triangular_weights(13))
+    rng = np.random.default_rng(3)
+    shaped = np.diff(rng.uniform(0.0, 1.0, 4000), 2)
+    spread = np.std(measure.weighted_means(shaped, matched))
+    assert spread == pytest.approx(second_difference_norm(matched) / np.sqrt(12), rel=0.1)
+
+
+@pytest.mark.parametrize("length", [2, 5.5])
+def test_matched_weights_reject_bad_length(length):
+    with pytest.raises(measure.MeasureError):
+        measure.matched_weights(length)
+
+
+def test_weighted_means_keep_ramp_centred():
+    values = np.arange(20.0)
+    assert measure.weighted_means(values, measure.matched_weights(5)) == pytest.approx(np.arange(2.0, 18.0))
+    with pytest.raises(measure.MeasureError):
+        measure.weighted_means(values[:4], measure.matched_weights(5))
+
+
+def test_dc_error_with_matched_window():
+    g1, weights = 2.4e6, measure.matched_weights(11)
+    current = np.full(14, -0.89e-6)
+    code = g1 * current + 0.05 * g1 * 1e-6
+    code[:3] = 50.0
+    assert measure.dc_error_pct(code, current, g1, 1e-6, settle=3, weights=weights) == pytest.approx(5.0)
+    assert measure.dc_error_pct(2 * g1 * current, current, g1, 1e-6, weights=weights) == pytest.approx(89.0)
+    assert measure.dc_error_pct(-g1 * current, current, g1, 1e-6, weights=weights) == pytest.approx(178.0)
+    with pytest.raises(measure.MeasureError):
+        measure.dc_error_pct(code, current, g1, 1e-6, settle=4, weights=weights)
+
+
+def test_tone_error_with_matched_window():
+    g1, weights = 2.4e6, measure.matched_weights(11)
+    current = 0.89e-6 * np.cos(2 * np.pi * np.arange(24) / 64)
+    code = g1 * np.concatenate(([0.0], current[:-1]))
+    assert measure.tone_error_pct(code, current, g1, 1e-6, 1, 11, weights) == pytest.approx(0.0, abs=1e-9)
+    assert measure.tone_error_pct(0.5 * code, current, g1, 1e-6, 1, 11, weights) > 10
+    with pytest.raises(measure.MeasureError):
+        measure.tone_error_pct(code, current, g1, 1e-6, 1, 13, weights)
+
+
+# first-stage leakage
+
+def mash(leak, samples, seed, ring2_scale=1.5):
+    """A 1-1 MASH a sample at a time: ring 1's own phase, its remainder, and a code whose filter passes
+    1 - leak of the first stage's error, with ring 2 quantizing that error's estimate."""
+    rng = np.random.default_rng(seed)
+    phase1 = np.cumsum(np.concatenate(([0.3], 7.0 + 2.0 * np.sin(np.arange(samples) / 5.0))))
+    phase2 = np.cumsum(rng.uniform(2.0, 4.0, samples + 1))
+    remainder1 = phase1 - np.floor(phase1)
+    remainder2 = phase2 - np.floor(phase2)
+    estimate = remainder1 + ring2_scale * np.concatenate(([0.0], np.diff(remainder2)))
+    code = np.diff(np.floor(phase1)) + (1 - leak) * np.diff(estimate)
+    nuisance = ring2_scale * np.diff(np.concatenate(([0.0], np.diff(remainder2))))
+    return code - np.diff(phase1), np.diff(remainder1), nuisance
+
+
+@pytest.mark.parametrize("leak", [0.0, 1.0, 2.0, -0.35, 0.17])
+def test_leakage_known_answer(leak):
+    error, step, nuisance = mash(leak, 20, 1)
+    value, spread = measure.leakage_fit(error + 0.3, step, [nuisance])
+    assert value == pytest.approx(leak, abs=1e-9) and spread < 1e-6
+    # without the ring-2 term the fit is noisier but still tells none and inverted from working
+    error, step, _ = mash(leak, 2000, 2)
+    value, spread = measure.leakage_fit(error, step)
+    assert value == pytest.approx(leak, abs=0.3) and spread < 0.1
+
+
+def test_leakage_sign():
+    _, step, _ = mash(0.0, 30, 4)
+    assert measure.leakage_fit(step, step)[0] == pytest.approx(-1.0)
+    assert measure.leakage_fit(-2 * step, step)[0] == pytest.approx(2.0)
+
+
+def test_leakage_rejects_bad_input():
+    error, step, nuisance = mash(1.0, 20, 5)
+    with pytest.raises(measure.MeasureError):
+        measure.leakage_fit(error[:-1], step)
+    with pytest.raises(measure.MeasureError):
+        measure.leakage_fit(error, np.full_like(step, 0.2))
+    with pytest.raises(measure.MeasureError):
+        measure.leakage_fit(error[:6], step[:6])
+    broken = error.copy()
+    broken[4] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.leakage_fit(broken, step)
+    with pytest.raises(measure.MeasureError):
+        measure.leakage_fit(error, step, [nuisance[:-2]])
+    with pytest.raises(measure.MeasureError):
+        measure.leakage_fit(error, step, [step])

@@ -9,6 +9,12 @@ RING1 = [f"v(xdut.n1{i})" for i in range(measure.STAGES)]
 RING2 = [f"v(xdut.n2{i})" for i in range(measure.STAGES)]
 WINDOW = 15
 SETTLE = 3
+ZERO_SAMPLES = 8
+DC_SAMPLES = 2
+TONE_SAMPLES = 4
+LATENCIES = (0, 1)
+POWER_SAMPLES = 12
+LEAKAGE_START = 8
 GAIN_FLOOR = 2.0
 RESIDUE_TOLERANCE = 0.15
 RING2_SAMPLES = 4
@@ -19,8 +25,8 @@ class ChannelError(Exception):
 
 
 def read_schedule(path):
-    """Times that the deck echoes on its 'schedule' line: reset, level 1, level 2, tone, stop."""
-    names = ("reset", "level1", "level2", "tone", "stop")
+    """Times that the deck echoes on its 'schedule' line: reset, level, tone, stop."""
+    names = ("reset", "level", "tone", "stop")
     return dict(zip(names, measure.read_echo(path, "schedule", len(names))))
 
 
@@ -55,20 +61,26 @@ def start_up(time, ring1, supply, vdd, until, ring2_times, ring2_base):
     return max(ring1_settled, ring2_settled) - supply_up[0]
 
 
-def ring_latency(advance, current, g1, offset, full_scale, candidates=(0, 1, 2)):
+def ring_latency(advance, current, g1, offset, full_scale, candidates=(0, 1, 2), weights=None):
     """The whole number of samples by which ring 1's own advance, less its offset, best follows g1 times the input;
-    only latencies that leave a whole window are tried."""
-    usable = [latency for latency in candidates if current.size - latency >= WINDOW]
+    only latencies that leave a whole window are tried. The window is triangular of WINDOW samples, or weights."""
+    length = WINDOW if weights is None else len(weights)
+    usable = [latency for latency in candidates if current.size - latency >= length]
     if not usable:
-        raise ChannelError(f"the tone holds {current.size} samples, too few for a window of {WINDOW}")
-    errors = [measure.tone_error_pct(advance - offset, current, g1, full_scale, latency, WINDOW) for latency in usable]
+        raise ChannelError(f"the tone holds {current.size} samples, too few for a window of {length}")
+    errors = [measure.tone_error_pct(advance - offset, current, g1, full_scale, latency, length, weights)
+              for latency in usable]
     return usable[int(np.argmin(errors))]
 
 
-def analyse(folder, vdd, fast):
-    clock_rate = 1e6 * (1 + 3 * fast)
-    period = 1.0 / clock_rate
-    full_scale = 1e-6 * (1 + 3 * fast)
+def remainder(phase):
+    return phase - np.floor(phase)
+
+
+def records(folder, vdd, fast):
+    """The run's per-sample records after reset: CLKA edges, ring 1's and ring 2's own phase at them, the mean
+    pin current and the code a sample, with the schedule and the raw waves."""
+    period = 1e-6 / (1 + 3 * fast)
     threshold = vdd / 2
 
     schedule = read_schedule(os.path.join(folder, "run.log"))
@@ -91,14 +103,16 @@ def analyse(folder, vdd, fast):
     events = logic.sampled_events(time, vector(waves, "v(clk)"), vector(waves, "v(rst_n)"),
                                   [vector(waves, f"v(ph1_{k})") for k in range(measure.LEVELS)],
                                   [vector(waves, f"v(ph2_{k})") for k in range(measure.STAGES)], threshold)
-    log_path, changes = logic.replay(folder, events)
+    last_rise = max(when for (when, level, *_), (_, earlier, *_) in zip(events[1:], events) if level > earlier)
+    log_path, changes = logic.replay(folder, logic.held_events(events, period))
     given = vector(waves, "v(dither)")
     for when, bit in changes:
         if when + 2e-9 < time[-1] and (np.interp(when + 2e-9, time, given) >= threshold) != bool(bit):
             raise ChannelError(f"the dither source differs from the logic's at {when * 1e6:.4f} us")
-    # the log numbers its samples from the first clock edge; those before reset are of no use
+    # the log numbers its samples from the first clock edge; those before reset are of no use, and those from
+    # the last real rising edge on hold codes made from the held words
     log = measure.read_logic_log(log_path)
-    kept = log["time_ns"] * 1e-9 >= schedule["reset"]
+    kept = (log["time_ns"] * 1e-9 >= schedule["reset"]) & (log["time_ns"] * 1e-9 < last_rise - 0.25 * period)
     log = {name: values[kept] for name, values in log.items()}
 
     # clock edges, one per logged sample
@@ -111,66 +125,145 @@ def analyse(folder, vdd, fast):
     if np.any(edges - logged > 0.05 * period):
         raise ChannelError("CLKA lags the logic clock by more than 5% of a period")
 
-    # ring 1's own advance and the input, sample by sample
     phase1 = measure.ring_phase(time, ring1, edges, threshold)
-    advance1 = np.diff(phase1)
-    current = sample_means(time, vector(waves, "i(vsense)"), edges)
-    code = log["code"][1:] / 1024.0
-    starts = edges[:-1]
+    phase2 = measure.ring_phase(time, ring2, edges, threshold)
+    return {
+        "schedule": schedule, "waves": waves, "time": time, "ring1": ring1, "ring2": ring2, "clka": clka,
+        "edges": edges, "starts": edges[:-1], "phase1": phase1, "phase2": phase2,
+        "advance1": np.diff(phase1), "advance2": np.diff(phase2),
+        "current": sample_means(time, vector(waves, "i(vsense)"), edges),
+        "code": log["code"][1:] / 1024.0, "log": log,
+    }
 
-    level1 = (starts >= schedule["level1"]) & (edges[1:] <= schedule["level2"])
-    level2 = (starts >= schedule["level2"]) & (edges[1:] <= schedule["tone"])
+
+def quantization_terms(run):
+    """Per sample, aligned with the code: ring 1's decoded advance d1, the step of the logic's e1 estimate, the step
+    of ring 1's own phase less its decoded level, the same for ring 2, ring 1's smoothed advance and the dither bit
+    acting, all from the logic's log and the rings' own phases."""
+    log, count = run["log"], run["code"].size
+    if log["advance1"].size != count + 1:
+        raise ChannelError("the logic's log and the code differ in length")
+    estimate = log["error_estimate"].astype(float)
+    decoded1 = log["advance1"][1:].astype(float)
+    history = np.convolve(log["advance1"].astype(float), np.ones(4))[:count + 1]
+    return {
+        "decoded1": decoded1,
+        "estimate_step": np.diff(estimate),
+        "remainder_step": run["advance1"] - decoded1,
+        "remainder_step2": run["advance2"] - log["advance2"][1:].astype(float),
+        "smoothed1": np.clip(history[1:], 8, 48) / 4,
+        "dither": log["dither"][1:].astype(float),
+    }
+
+
+def filter_gain(code, decoded1, estimate_step, coded):
+    """The code as the logic's d1 plus a gain times its e1 step, less a constant offset: returns (gain, offset).
+    The noise-cancellation filter gives a gain of one; the code must fit the form exactly."""
+    if np.count_nonzero(coded) < 4:
+        raise ChannelError("fewer than four samples have a code")
+    design = np.column_stack((estimate_step[coded], -np.ones(np.count_nonzero(coded))))
+    if np.linalg.matrix_rank(design) < 2:
+        raise ChannelError("the e1 estimate does not vary where there is a code")
+    target = (code - decoded1)[coded]
+    (gain, offset), _, _, _ = np.linalg.lstsq(design, target, rcond=None)
+    # the log prints e1 to six decimals
+    if np.max(np.abs(target - design @ (gain, offset))) > 1e-5:
+        raise ChannelError("the code is not the logic's d1 and e1 step less one constant offset")
+    return float(gain), float(offset)
+
+
+def leakage_terms(terms, samples):
+    """Ring 2's own quantization and the dither as the logic's e1 estimate scales them, one sample on: nuisance
+    terms for the leakage fit, so that its residual is ring 2's fit error alone."""
+    scale = terms["smoothed1"]
+    nuisance = []
+    for values in (scale * terms["remainder_step2"], scale * terms["dither"], scale):
+        following = np.concatenate((values[1:], [np.nan]))
+        nuisance.append(np.concatenate(([np.nan], np.diff(following)))[samples])
+    return nuisance
+
+
+def analyse(folder, vdd, fast):
+    period = 1e-6 / (1 + 3 * fast)
+    full_scale = 1e-6 * (1 + 3 * fast)
+    threshold = vdd / 2
+    run = records(folder, vdd, fast)
+    schedule, waves, time = run["schedule"], run["waves"], run["time"]
+    starts, edges, advance1, current, code = run["starts"], run["edges"], run["advance1"], run["current"], run["code"]
+
+    zero = (starts >= schedule["level"] - (ZERO_SAMPLES + 1) * period) & (edges[1:] <= schedule["level"])
+    level = (starts >= schedule["level"]) & (edges[1:] <= schedule["tone"])
     tone = (starts >= schedule["tone"]) & (edges[1:] <= schedule["stop"])
-    for name, mask, least in (("level 1", level1, SETTLE + 5), ("level 2", level2, SETTLE + 5), ("tone", tone, WINDOW)):
+    for name, mask, least in (("the zero input", zero, ZERO_SAMPLES), ("the level", level, SETTLE + DC_SAMPLES),
+                              ("the tone", tone, TONE_SAMPLES + max(LATENCIES))):
         if np.count_nonzero(mask) < least:
-            raise ChannelError(f"{name} holds only {np.count_nonzero(mask)} samples")
+            raise ChannelError(f"{name} holds only {np.count_nonzero(mask)} samples, needs {least}")
 
-    # g1 is ring 1's own slope between the two levels; no offset is fitted
-    settled1 = np.nonzero(level1)[0][SETTLE:]
-    settled2 = np.nonzero(level2)[0][SETTLE:]
-    mean_current = (np.mean(current[settled1]), np.mean(current[settled2]))
-    g1 = (np.mean(advance1[settled1]) - np.mean(advance1[settled2])) / (mean_current[0] - mean_current[1])
+    # the code's sum over any samples is ring 1's own advance less the offset, but for the first stage's error
+    # and the logic's e1 estimate at the two ends. Those are known from ring 1's own phase and the logic's log,
+    # so the code with both taken off holds no shaped noise and needs no long window
+    terms = quantization_terms(run)
+    coded = (starts >= schedule["level"]) & (np.arange(code.size) < code.size)
+    filter_step, offset_code = filter_gain(code, terms["decoded1"], terms["estimate_step"], coded)
+    output = code - filter_step * terms["estimate_step"] + terms["remainder_step"]
+
+    # g1 and ring 1's offset from its own advance at zero input and at the level; the zero input is the
+    # logic's offset window, so one level is enough
+    settled = np.nonzero(level)[0][SETTLE:SETTLE + DC_SAMPLES]
+    zero_advance, zero_current = np.mean(advance1[zero]), np.mean(current[zero])
+    level_current = np.mean(current[settled])
+    g1 = (np.mean(advance1[settled]) - zero_advance) / (level_current - zero_current)
     if not g1 > 0:
         raise ChannelError(f"ring 1 slows down as the input rises (g1 = {g1:.4g} levels/A)")
+    offset = zero_advance - g1 * zero_current
 
-    nominal = np.zeros_like(current)
-    nominal[level1] = np.round(mean_current[0] / full_scale, 2) * full_scale
-    nominal[level2] = np.round(mean_current[1] / full_scale, 2) * full_scale
-    dc_mask = level1 | level2
-    dc_error = measure.dc_error_pct(code[dc_mask], nominal[dc_mask], g1, full_scale, settle=SETTLE)
-    # ring 1's diode and PMOS gate line lag the input by up to a sample in fast mode, so the code is compared with
-    # the input at the whole-sample latency that best aligns ring 1's own advance with it
-    offset = np.mean(advance1[settled1]) - g1 * mean_current[0]
-    latency = ring_latency(advance1[tone], current[tone], g1, offset, full_scale)
-    tone_error = measure.tone_error_pct(code[tone], current[tone], g1, full_scale, latency, WINDOW)
+    nominal = np.round(level_current / full_scale, 2) * full_scale
+    dc_error = abs(np.mean(output[settled]) - g1 * nominal) / (g1 * full_scale) * 100.0
 
-    # supply power while converting
+    # every tone sample, at the whole-sample latency by which ring 1's own advance best follows the input;
+    # ring 1's diode and PMOS gate line lag the input by up to a sample in fast mode
+    span = np.nonzero(tone)[0]
+    span = span[span + max(LATENCIES) < code.size]
+    if span.size < TONE_SAMPLES:
+        raise ChannelError(f"the tone has codes for {span.size} samples at every latency, needs {TONE_SAMPLES}")
+    errors = [np.sqrt(np.mean((advance1[span + latency] - offset - g1 * current[span]) ** 2)) for latency in LATENCIES]
+    latency = LATENCIES[int(np.argmin(errors))]
+    tone_error = float(np.sqrt(np.mean((output[span + latency] - g1 * current[span]) ** 2))
+                       / (g1 * full_scale) * 100.0)
+
+    # supply power at zero input, after start-up: the level and the tone draw less, ring 1 running slower
     drawn = -vector(waves, "i(vsupply)")
-    # the deck's stop time may lie a rounding step past its last timepoint
-    power = measure.mean_power(time, drawn, vdd, schedule["level1"], min(schedule["stop"], time[-1]))
+    power = measure.mean_power(time, drawn, vdd, schedule["level"] - POWER_SAMPLES * period, schedule["level"])
 
     # error path: ring 2's advance against the measured pulse and dither
     after_reset = starts >= schedule["reset"] + 2 * period
     pulse = vector(waves, "v(xdut.pulse)")
     widths = measure.pulse_widths(time, pulse, threshold, starts, period)
-    phase2 = measure.ring_phase(time, ring2, edges, threshold)
-    advance2 = np.diff(phase2)
+    advance2 = run["advance2"]
     middle = starts + 0.5 * period
     dither = (np.interp(middle, time, vector(waves, "v(xdut.dither_r)")) > threshold).astype(float)
     gain, step, residual = measure.residue_check(advance2[after_reset], widths[after_reset] / period,
                                                  dither[after_reset], GAIN_FLOOR, RESIDUE_TOLERANCE)
     base = float(np.mean(advance2[after_reset] - gain * widths[after_reset] / period - step * dither[after_reset]))
 
+    # first-stage leakage through the noise-cancellation filter, sample by sample and unfiltered, from the
+    # logic's e1 estimate onwards; where the code is still held at zero its output before the offset stands in
+    fitted = np.nonzero(starts >= schedule["reset"] + LEAKAGE_START * period)[0][1:-1]
+    before_offset = terms["decoded1"] + filter_step * terms["estimate_step"]
+    leakage, leakage_spread = measure.leakage_fit(before_offset[fitted] - advance1[fitted],
+                                                  terms["remainder_step"][fitted], leakage_terms(terms, fitted))
+
     # start-up, before the input moves. Ring 2 is judged at every CLKA edge from its first ordered
     # crossing on, before reset too, which the logic's log does not cover.
-    crossings2, _ = measure.ring_crossings(time, ring2, threshold, tail=True)
-    early = clka[(clka > crossings2[0]) & (clka < min(schedule["level1"], crossings2[-1]))]
-    early_advance = np.diff(measure.ring_phase(time, ring2, early, threshold))
+    clka = run["clka"]
+    crossings2, _ = measure.ring_crossings(time, run["ring2"], threshold, tail=True)
+    early = clka[(clka > crossings2[0]) & (clka < min(schedule["level"], crossings2[-1]))]
+    early_advance = np.diff(measure.ring_phase(time, run["ring2"], early, threshold))
     early_widths = measure.pulse_widths(time, pulse, threshold, early[:-1], period)
     early_dither = (np.interp(early[:-1] + 0.5 * period, time, vector(waves, "v(xdut.dither_r)")) > threshold)
     early_base = early_advance - gain * early_widths / period - step * early_dither
     judged = np.isfinite(early_base)
-    start = start_up(time, ring1, vector(waves, "v(vdd)"), vdd, schedule["level1"], early[1:][judged],
+    start = start_up(time, run["ring1"], vector(waves, "v(vdd)"), vdd, schedule["level"], early[1:][judged],
                      early_base[judged])
 
     return {
@@ -179,9 +272,13 @@ def analyse(folder, vdd, fast):
         "ring2_dither_step": step,
         "ring2_residual": residual,
         "ring2_base": base,
+        "offset_levels": offset_code,
+        "filter_step": filter_step,
         "dc_error_pct": dc_error,
         "tone_error_pct": tone_error,
         "latency": latency,
+        "leakage": leakage,
+        "leakage_spread": leakage_spread,
         "power_uw": power * 1e6,
         "start_us": start * 1e6,
     }

@@ -13,9 +13,11 @@ REPLAY = os.path.join(ROOT, "build", "logic", "replay.vvp")
 CLOCK_START = 2e-6
 RESET_CLOCKS = 4
 ZERO_CLOCKS = 20
-LEVEL_CLOCKS = 17
-TONE_CLOCKS = 20
+LEVEL_CLOCKS = 5
+TONE_CLOCKS = 7
 TAIL_CLOCKS = 1
+# clock edges appended after a run's last one, words held, so that the logic's log reaches its last samples
+HOLD_EDGES = 8
 EDGE = 0.5e-9
 
 
@@ -60,16 +62,15 @@ def period_of(fast):
 
 
 def schedule(fast):
-    """Times of the channel bench in seconds: first clock edge, reset, level 1, level 2, tone and stop."""
+    """Times of the channel bench in seconds: first clock edge, reset, level, tone and stop."""
     period = period_of(fast)
     first = CLOCK_START + period / 2
     # reset rises between a falling and a rising edge, away from both
     reset = first + (RESET_CLOCKS - 0.3) * period
-    level1 = reset + ZERO_CLOCKS * period
-    level2 = level1 + LEVEL_CLOCKS * period
-    tone = level2 + LEVEL_CLOCKS * period
+    level = reset + ZERO_CLOCKS * period
+    tone = level + LEVEL_CLOCKS * period
     stop = tone + (TONE_CLOCKS + TAIL_CLOCKS) * period
-    return {"first": first, "reset": reset, "level1": level1, "level2": level2, "tone": tone, "stop": stop}
+    return {"first": first, "reset": reset, "level": level, "tone": tone, "stop": stop}
 
 
 def clock_events(fast):
@@ -116,6 +117,20 @@ def write_channel_include(path):
         lines.append("+ )")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
+
+
+def held_events(events, period, count=HOLD_EDGES):
+    """events with count more clock edges at half periods, the last words held. The code of a sample needs the
+    words of the two samples after it, so only the logged samples before the last real rising edge are good."""
+    if len(events) < 2:
+        raise LogicError("no events to extend")
+    time, clock, reset, word1, word2 = events[-1]
+    extended = list(events)
+    for _ in range(count):
+        time += period / 2
+        clock = 1 - clock
+        extended.append((time, clock, reset, word1, word2))
+    return extended
 
 
 def sampled_events(time, clock, reset, ph1_nodes, ph2_nodes, threshold):
