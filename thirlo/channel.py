@@ -173,13 +173,14 @@ def filter_gain(code, decoded1, estimate_step, coded):
 
 
 def leakage_terms(terms, samples):
-    """Ring 2's own quantization and the dither as the logic's e1 estimate scales them, one sample on: nuisance
-    terms for the leakage fit, so that its residual is ring 2's fit error alone."""
+    """Nuisance terms for the leakage fit, so that its residual is ring 2's fit error alone: the steps of ring 2's
+    own quantization error one sample on and of the dither bit acting, each as the logic's e1 estimate scales it
+    by ring 1's smoothed advance, and of that scale."""
     scale = terms["smoothed1"]
     nuisance = []
-    for values in (scale * terms["remainder_step2"], scale * terms["dither"], scale):
-        following = np.concatenate((values[1:], [np.nan]))
-        nuisance.append(np.concatenate(([np.nan], np.diff(following)))[samples])
+    for values, ahead in ((scale * terms["remainder_step2"], 1), (scale * terms["dither"], 0), (scale, 1)):
+        shifted = np.concatenate((values[ahead:], np.full(ahead, np.nan)))
+        nuisance.append(np.concatenate(([np.nan], np.diff(shifted)))[samples])
     return nuisance
 
 
