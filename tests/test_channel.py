@@ -208,21 +208,6 @@ def test_ring_latency_needs_a_whole_window():
         channel.ring_latency(advance[:14], current[:14], 2.4e6, 7.0, 1e-6)
 
 
-@pytest.mark.parametrize("delay", [0, 1, 2])
-def test_ring_latency_with_matched_window(delay):
-    samples = np.arange(18)
-    current = -0.89e-6 * np.cos(2 * np.pi * np.maximum(samples - 5, 0) / 64)
-    g1 = 2.4e6
-    advance = 7.0 + g1 * np.concatenate((np.full(delay, current[0]), current[:current.size - delay]))
-    window = measure.matched_weights(11)
-    assert channel.ring_latency(advance, current, g1, 7.0, 1e-6, weights=window) == delay
-    with pytest.raises(channel.ChannelError):
-        channel.ring_latency(advance[:10], current[:10], g1, 7.0, 1e-6, weights=window)
-
-
-def test_remainder():
-    assert channel.remainder(np.array([3.25, -0.25, 14.0])) == pytest.approx([0.25, 0.75, 0.0])
-
 
 def logged_code(gain, offset, samples=30, seed=7):
     rng = np.random.default_rng(seed)
@@ -250,3 +235,17 @@ def test_filter_gain_rejects_a_code_of_another_form():
         channel.filter_gain(code, decoded1, estimate_step, np.arange(code.size) < 3)
     with pytest.raises(channel.ChannelError):
         channel.filter_gain(code, decoded1, np.zeros_like(estimate_step), coded)
+
+
+def test_leakage_terms_alignment():
+    count = 12
+    terms = {"smoothed1": np.full(count, 2.0), "remainder_step2": np.arange(count, dtype=float) ** 2,
+             "dither": np.array([0, 1] * (count // 2), dtype=float)}
+    samples = np.arange(2, count - 2)
+    ring2, dither, scale = channel.leakage_terms(terms, samples)
+    # ring 2's term one sample on: 2 ((k + 1)^2 - k^2), the dither's at the same sample
+    assert ring2 == pytest.approx(2.0 * (2 * samples + 1))
+    assert dither == pytest.approx(2.0 * np.where(samples % 2, 1.0, -1.0))
+    assert scale == pytest.approx(np.zeros(samples.size))
+    with pytest.raises(measure.MeasureError):
+        measure.leakage_fit(np.ones(count), np.arange(count, dtype=float), channel.leakage_terms(terms, np.arange(count)))

@@ -417,65 +417,6 @@ def test_node_crossings_keep_real_edges():
     assert len(rises) == 4 and len(falls) == 4
 
 
-# matched window
-
-def test_matched_weights_shape():
-    weights = measure.matched_weights(11)
-    assert weights.sum() == pytest.approx(1.0)
-    assert weights == pytest.approx(weights[::-1])
-    assert np.argmax(weights) == 5 and np.all(weights > 0)
-
-
-def second_difference_norm(weights):
-    return np.linalg.norm(np.diff(np.concatenate(([0.0, 0.0], weights, [0.0, 0.0])), 2))
-
-
-def test_matched_weights_beat_triangular_on_second_order_noise():
-    matched = measure.matched_weights(11)
-    assert second_difference_norm(matched) < 0.7 * second_difference_norm(measure.triangular_weights(11))
-    # and an 11-sample matched mean beats the 13-sample triangular one
-    assert second_difference_norm(matched) < second_difference_norm(measure.triangular_weights(13))
-    rng = np.random.default_rng(3)
-    shaped = np.diff(rng.uniform(0.0, 1.0, 4000), 2)
-    spread = np.std(measure.weighted_means(shaped, matched))
-    assert spread == pytest.approx(second_difference_norm(matched) / np.sqrt(12), rel=0.1)
-
-
-@pytest.mark.parametrize("length", [2, 5.5])
-def test_matched_weights_reject_bad_length(length):
-    with pytest.raises(measure.MeasureError):
-        measure.matched_weights(length)
-
-
-def test_weighted_means_keep_ramp_centred():
-    values = np.arange(20.0)
-    assert measure.weighted_means(values, measure.matched_weights(5)) == pytest.approx(np.arange(2.0, 18.0))
-    with pytest.raises(measure.MeasureError):
-        measure.weighted_means(values[:4], measure.matched_weights(5))
-
-
-def test_dc_error_with_matched_window():
-    g1, weights = 2.4e6, measure.matched_weights(11)
-    current = np.full(14, -0.89e-6)
-    code = g1 * current + 0.05 * g1 * 1e-6
-    code[:3] = 50.0
-    assert measure.dc_error_pct(code, current, g1, 1e-6, settle=3, weights=weights) == pytest.approx(5.0)
-    assert measure.dc_error_pct(2 * g1 * current, current, g1, 1e-6, weights=weights) == pytest.approx(89.0)
-    assert measure.dc_error_pct(-g1 * current, current, g1, 1e-6, weights=weights) == pytest.approx(178.0)
-    with pytest.raises(measure.MeasureError):
-        measure.dc_error_pct(code, current, g1, 1e-6, settle=4, weights=weights)
-
-
-def test_tone_error_with_matched_window():
-    g1, weights = 2.4e6, measure.matched_weights(11)
-    current = 0.89e-6 * np.cos(2 * np.pi * np.arange(24) / 64)
-    code = g1 * np.concatenate(([0.0], current[:-1]))
-    assert measure.tone_error_pct(code, current, g1, 1e-6, 1, 11, weights) == pytest.approx(0.0, abs=1e-9)
-    assert measure.tone_error_pct(0.5 * code, current, g1, 1e-6, 1, 11, weights) > 10
-    with pytest.raises(measure.MeasureError):
-        measure.tone_error_pct(code, current, g1, 1e-6, 1, 13, weights)
-
-
 # first-stage leakage
 
 def mash(leak, samples, seed, ring2_scale=1.5):

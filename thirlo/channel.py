@@ -61,20 +61,14 @@ def start_up(time, ring1, supply, vdd, until, ring2_times, ring2_base):
     return max(ring1_settled, ring2_settled) - supply_up[0]
 
 
-def ring_latency(advance, current, g1, offset, full_scale, candidates=(0, 1, 2), weights=None):
+def ring_latency(advance, current, g1, offset, full_scale, candidates=(0, 1, 2)):
     """The whole number of samples by which ring 1's own advance, less its offset, best follows g1 times the input;
-    only latencies that leave a whole window are tried. The window is triangular of WINDOW samples, or weights."""
-    length = WINDOW if weights is None else len(weights)
-    usable = [latency for latency in candidates if current.size - latency >= length]
+    only latencies that leave a whole window are tried."""
+    usable = [latency for latency in candidates if current.size - latency >= WINDOW]
     if not usable:
-        raise ChannelError(f"the tone holds {current.size} samples, too few for a window of {length}")
-    errors = [measure.tone_error_pct(advance - offset, current, g1, full_scale, latency, length, weights)
-              for latency in usable]
+        raise ChannelError(f"the tone holds {current.size} samples, too few for a window of {WINDOW}")
+    errors = [measure.tone_error_pct(advance - offset, current, g1, full_scale, latency, WINDOW) for latency in usable]
     return usable[int(np.argmin(errors))]
-
-
-def remainder(phase):
-    return phase - np.floor(phase)
 
 
 def records(folder, vdd, fast):
@@ -204,8 +198,8 @@ def analyse(folder, vdd, fast):
     # and the logic's e1 estimate at the two ends. Those are known from ring 1's own phase and the logic's log,
     # so the code with both taken off holds no shaped noise and needs no long window
     terms = quantization_terms(run)
-    coded = (starts >= schedule["level"]) & (np.arange(code.size) < code.size)
-    filter_step, offset_code = filter_gain(code, terms["decoded1"], terms["estimate_step"], coded)
+    filter_step, offset_code = filter_gain(code, terms["decoded1"], terms["estimate_step"],
+                                           starts >= schedule["level"])
     output = code - filter_step * terms["estimate_step"] + terms["remainder_step"]
 
     # g1 and ring 1's offset from its own advance at zero input and at the level; the zero input is the

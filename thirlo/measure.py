@@ -190,41 +190,17 @@ def triangular_mean(values, length):
     return np.convolve(data, weights, mode="valid")
 
 
-def matched_weights(length):
-    """Weights of a DC mean matched to second-order shaped noise: the least sum of squared second differences
-    of the weights, taken as zero outside the window, for a sum of one. Against a triangular mean of the same
-    length it leaves about two thirds of the error from second-order shaped noise."""
-    if int(length) != length or length < 3:
-        raise MeasureError("matched window length must be a whole number of at least 3")
-    length = int(length)
-    second = np.zeros((length + 2, length))
-    for i in range(length):
-        second[i:i + 3, i] = (1.0, -2.0, 1.0)
-    weights = np.linalg.solve(second.T @ second, np.ones(length))
-    return weights / weights.sum()
-
-
-def weighted_means(values, weights):
-    """Mean of values under weights at every position where the window fits; element j starts at sample j."""
-    data = _series(values, "values", minimum=1)
-    window = _series(weights, "weights", minimum=1)
-    if data.size < window.size:
-        raise MeasureError(f"{data.size} samples are fewer than the window of {window.size}")
-    return np.convolve(data, window[::-1], mode="valid")
-
-
 def _full_scale_levels(g1, full_scale):
     if not (np.isfinite(g1) and np.isfinite(full_scale)) or g1 <= 0 or full_scale <= 0:
         raise MeasureError("g1 and full scale must be positive")
     return g1 * full_scale
 
 
-def dc_error_pct(code, iin, g1, full_scale, settle=0, minimum=5, weights=None):
-    """Worst DC level's |mean of code - g1 * iin| in % of g1 * full_scale.
+def dc_error_pct(code, iin, g1, full_scale, settle=0, minimum=5):
+    """Worst DC level's |triangular mean of code - g1 * iin| in % of g1 * full_scale.
 
     code and iin are per sample and aligned; every run of equal iin is one DC level,
-    whose first settle samples are dropped. The mean is triangular over the rest of the level,
-    or with weights given, takes those weights over the samples after settle and needs that many.
+    whose first settle samples are dropped.
     """
     output = _series(code, "code")
     current = _series(iin, "iin")
@@ -238,17 +214,10 @@ def dc_error_pct(code, iin, g1, full_scale, settle=0, minimum=5, weights=None):
     worst = None
     for start, stop in zip(starts, stops):
         segment = output[start + settle:stop]
-        if weights is None:
-            length = segment.size if segment.size % 2 else segment.size - 1
-            if length < minimum:
-                continue
-            window = triangular_weights(length)
-        else:
-            window = _series(weights, "weights", minimum=minimum)
-            length = window.size
-            if segment.size < length:
-                continue
-        mean = float(np.dot(window, segment[:length]))
+        length = segment.size if segment.size % 2 else segment.size - 1
+        if length < minimum:
+            continue
+        mean = float(np.dot(triangular_weights(length), segment[:length]))
         error = abs(mean - g1 * current[start]) / scale * 100.0
         worst = error if worst is None else max(worst, error)
     if worst is None:
@@ -256,10 +225,9 @@ def dc_error_pct(code, iin, g1, full_scale, settle=0, minimum=5, weights=None):
     return worst
 
 
-def tone_error_pct(code, iin, g1, full_scale, latency, length, weights=None):
+def tone_error_pct(code, iin, g1, full_scale, latency, length):
     """rms of the triangular-filtered code against the same filter on g1 * iin,
-    with code delayed by latency samples, in % of g1 * full_scale. With weights given,
-    they take the triangular window's place and length is their number."""
+    with code delayed by latency samples, in % of g1 * full_scale."""
     output = _series(code, "code")
     current = _series(iin, "iin")
     if output.size != current.size:
@@ -272,14 +240,8 @@ def tone_error_pct(code, iin, g1, full_scale, latency, length, weights=None):
     count = output.size - latency
     if count < length:
         raise MeasureError("too few samples after the latency")
-    if weights is None:
-        filtered_code = triangular_mean(output[latency:], length)
-        filtered_input = triangular_mean(g1 * current[:count], length)
-    else:
-        if len(weights) != length:
-            raise MeasureError("the weights and the window length differ")
-        filtered_code = weighted_means(output[latency:], weights)
-        filtered_input = weighted_means(g1 * current[:count], weights)
+    filtered_code = triangular_mean(output[latency:], length)
+    filtered_input = triangular_mean(g1 * current[:count], length)
     return float(np.sqrt(np.mean((filtered_code - filtered_input) ** 2)) / scale * 100.0)
 
 
