@@ -187,7 +187,9 @@ def analyse(folder, vdd, fast):
     starts, edges, advance1, current, code = run["starts"], run["edges"], run["advance1"], run["current"], run["code"]
 
     zero = (starts >= schedule["level"] - (ZERO_SAMPLES + 1) * period) & (edges[1:] <= schedule["level"])
-    level = (starts >= schedule["level"]) & (edges[1:] <= schedule["tone"])
+    # the level's fifth sample ends 0.3 of a period into the tone, whose first 0.3 of a period moves the input by
+    # 0.03 of full scale; the measured mean current of each sample is what g1 and the dc error take
+    level = (starts >= schedule["level"]) & (starts < schedule["tone"])
     tone = (starts >= schedule["tone"]) & (edges[1:] <= schedule["stop"])
     for name, mask, least in (("the zero input", zero, ZERO_SAMPLES), ("the level", level, SETTLE + DC_SAMPLES),
                               ("the tone", tone, TONE_SAMPLES + max(LATENCIES))):
@@ -212,8 +214,7 @@ def analyse(folder, vdd, fast):
         raise ChannelError(f"ring 1 slows down as the input rises (g1 = {g1:.4g} levels/A)")
     offset = zero_advance - g1 * zero_current
 
-    nominal = np.round(level_current / full_scale, 2) * full_scale
-    dc_error = abs(np.mean(output[settled]) - g1 * nominal) / (g1 * full_scale) * 100.0
+    dc_error = abs(np.mean(output[settled]) - g1 * level_current) / (g1 * full_scale) * 100.0
 
     # every tone sample, at the whole-sample latency by which ring 1's own advance best follows the input;
     # ring 1's diode and PMOS gate line lag the input by up to a sample in fast mode
