@@ -415,3 +415,54 @@ def test_node_crossings_keep_real_edges():
     wave = VDD * (np.sin(2 * np.pi * 1e6 * time) > 0)
     rises, falls = measure.node_crossings(time, wave, VDD / 2)
     assert len(rises) == 4 and len(falls) == 4
+
+
+# first-stage leakage
+
+def mash(leak, samples, seed, ring2_scale=1.5):
+    """A 1-1 MASH a sample at a time: ring 1's own phase, its remainder, and a code whose filter passes
+    1 - leak of the first stage's error, with ring 2 quantizing that error's estimate."""
+    rng = np.random.default_rng(seed)
+    phase1 = np.cumsum(np.concatenate(([0.3], 7.0 + 2.0 * np.sin(np.arange(samples) / 5.0))))
+    phase2 = np.cumsum(rng.uniform(2.0, 4.0, samples + 1))
+    remainder1 = phase1 - np.floor(phase1)
+    remainder2 = phase2 - np.floor(phase2)
+    estimate = remainder1 + ring2_scale * np.concatenate(([0.0], np.diff(remainder2)))
+    code = np.diff(np.floor(phase1)) + (1 - leak) * np.diff(estimate)
+    nuisance = ring2_scale * np.diff(np.concatenate(([0.0], np.diff(remainder2))))
+    return code - np.diff(phase1), np.diff(remainder1), nuisance
+
+
+@pytest.mark.parametrize("leak", [0.0, 1.0, 2.0, -0.35, 0.17])
+def test_leakage_known_answer(leak):
+    error, step, nuisance = mash(leak, 20, 1)
+    value, spread = measure.leakage_fit(error + 0.3, step, [nuisance])
+    assert value == pytest.approx(leak, abs=1e-9) and spread < 1e-6
+    # without the ring-2 term the fit is noisier but still tells none and inverted from working
+    error, step, _ = mash(leak, 2000, 2)
+    value, spread = measure.leakage_fit(error, step)
+    assert value == pytest.approx(leak, abs=0.3) and spread < 0.1
+
+
+def test_leakage_sign():
+    _, step, _ = mash(0.0, 30, 4)
+    assert measure.leakage_fit(step, step)[0] == pytest.approx(-1.0)
+    assert measure.leakage_fit(-2 * step, step)[0] == pytest.approx(2.0)
+
+
+def test_leakage_rejects_bad_input():
+    error, step, nuisance = mash(1.0, 20, 5)
+    with pytest.raises(measure.MeasureError):
+        measure.leakage_fit(error[:-1], step)
+    with pytest.raises(measure.MeasureError):
+        measure.leakage_fit(error, np.full_like(step, 0.2))
+    with pytest.raises(measure.MeasureError):
+        measure.leakage_fit(error[:6], step[:6])
+    broken = error.copy()
+    broken[4] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.leakage_fit(broken, step)
+    with pytest.raises(measure.MeasureError):
+        measure.leakage_fit(error, step, [nuisance[:-2]])
+    with pytest.raises(measure.MeasureError):
+        measure.leakage_fit(error, step, [step])

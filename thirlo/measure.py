@@ -245,6 +245,33 @@ def tone_error_pct(code, iin, g1, full_scale, latency, length):
     return float(np.sqrt(np.mean((filtered_code - filtered_input) ** 2)) / scale * 100.0)
 
 
+def leakage_fit(error, remainder_step, nuisance=(), minimum=8):
+    """First-stage leakage: minus the slope of error (code less ring 1's own advance, a sample each) on the first
+    difference of ring 1's own phase remainder, fitted with a constant and any nuisance regressors.
+    A working noise-cancellation filter gives about 0, none about 1 and an inverted one about 2.
+    Returns (leakage, its standard error)."""
+    target = _series(error, "error", minimum=minimum)
+    step = _series(remainder_step, "remainder step", minimum=minimum)
+    if step.size != target.size:
+        raise MeasureError("error and remainder step differ in length")
+    columns = [np.ones_like(step), step]
+    for number, column in enumerate(nuisance):
+        values = _series(column, f"nuisance {number}", minimum=minimum)
+        if values.size != target.size:
+            raise MeasureError(f"nuisance {number} differs in length from the error")
+        columns.append(values)
+    design = np.column_stack(columns)
+    if target.size < design.shape[1] + 4:
+        raise MeasureError(f"{target.size} samples are too few to fit {design.shape[1]} terms")
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise MeasureError("the remainder step does not vary apart from the other terms")
+    coefficients, _, _, _ = np.linalg.lstsq(design, target, rcond=None)
+    residual = target - design @ coefficients
+    variance = np.sum(residual ** 2) / (target.size - design.shape[1])
+    spread = np.linalg.inv(design.T @ design)[1, 1] * variance
+    return float(-coefficients[1]), float(np.sqrt(spread))
+
+
 def period_settle_time(edges, after, tolerance, name, span):
     times = _time_axis(edges, name)
     if int(span) != span or span < 1:
