@@ -189,26 +189,6 @@ def test_start_up_rejects_bad_records():
         channel.start_up(time, ring1, supply, VDD, 40e-6, times, base[::-1])
 
 
-@pytest.mark.parametrize("delay", [0, 1, 2])
-def test_ring_latency_follows_the_ring(delay):
-    samples = np.arange(40)
-    current = 0.9e-6 * np.sin(2 * np.pi * samples / 64)
-    g1 = 2.4e6
-    advance = 7.0 + g1 * np.concatenate((np.full(delay, current[0]), current[:current.size - delay]))
-    assert channel.ring_latency(advance, current, g1, 7.0, 1e-6) == delay
-    assert channel.ring_latency(advance[::-1], current[::-1], g1, 7.0, 1e-6) == 0
-
-
-def test_ring_latency_needs_a_whole_window():
-    samples = np.arange(16)
-    current = 0.9e-6 * np.sin(2 * np.pi * samples / 64)
-    advance = 7.0 + 2.4e6 * np.concatenate(([current[0]], current[:-1]))
-    assert channel.ring_latency(advance, current, 2.4e6, 7.0, 1e-6) == 1
-    with pytest.raises(channel.ChannelError):
-        channel.ring_latency(advance[:14], current[:14], 2.4e6, 7.0, 1e-6)
-
-
-
 def logged_code(gain, offset, samples=30, seed=7):
     rng = np.random.default_rng(seed)
     decoded1 = rng.integers(4, 10, samples).astype(float)

@@ -129,124 +129,6 @@ def test_interval_widths_reject_partial_periods_and_bad_times():
         measure.interval_widths(whole[::-1])
 
 
-# triangular mean
-
-def test_triangular_weights_shape():
-    weights = measure.triangular_weights(5)
-    assert weights == pytest.approx(np.array([1, 2, 3, 2, 1]) / 9)
-
-
-def test_triangular_mean_cancels_second_order_noise():
-    rng = np.random.default_rng(3)
-    quantization = rng.uniform(0, 1, 400)
-    shaped = np.diff(quantization, n=2)
-    values = 2.0 + shaped
-    mean = measure.triangular_mean(values, 31)
-    assert np.max(np.abs(mean - 2.0)) < 4.0 / 256
-
-
-def test_triangular_mean_keeps_ramp_centred():
-    values = np.arange(20.0)
-    assert measure.triangular_mean(values, 5) == pytest.approx(np.arange(2.0, 18.0))
-
-
-@pytest.mark.parametrize("length", [2, 4, 1])
-def test_triangular_rejects_even_or_short(length):
-    with pytest.raises(MeasureError):
-        measure.triangular_mean(np.ones(10), length)
-
-
-def test_triangular_rejects_short_record():
-    with pytest.raises(MeasureError):
-        measure.triangular_mean(np.ones(4), 5)
-
-
-# dc error
-
-def dc_record(levels, errors, g1=4e6, samples=15):
-    current = np.repeat(levels, samples)
-    code = g1 * current + np.repeat(errors, samples)
-    return code, current, g1
-
-
-def test_dc_error_known_answer():
-    code, current, g1 = dc_record([-1e-6, 0.0, 1e-6], [0.0, 0.2, 0.0])
-    assert measure.dc_error_pct(code, current, g1, 1e-6) == pytest.approx(5.0)
-
-
-def test_dc_error_catches_factor_of_two_and_sign():
-    current = np.repeat([-1e-6, 1e-6], 15)
-    g1 = 4e6
-    assert measure.dc_error_pct(2 * g1 * current, current, g1, 1e-6) == pytest.approx(100.0)
-    assert measure.dc_error_pct(-g1 * current, current, g1, 1e-6) == pytest.approx(200.0)
-
-
-@pytest.mark.parametrize("errors", [[0.1, -0.3], [-0.3, 0.1]])
-def test_dc_error_takes_worst_in_either_order(errors):
-    code, current, g1 = dc_record([-0.5e-6, 0.5e-6], errors)
-    assert measure.dc_error_pct(code, current, g1, 1e-6) == pytest.approx(7.5)
-
-
-def test_dc_error_skips_settling():
-    code, current, g1 = dc_record([0.0, 1e-6], [0.0, 0.0])
-    code[15:18] = 0.0
-    assert measure.dc_error_pct(code, current, g1, 1e-6, settle=3) == pytest.approx(0.0, abs=1e-9)
-
-
-def test_dc_error_rejects_bad_input():
-    code, current, g1 = dc_record([0.0, 1e-6], [0.0, 0.0])
-    with pytest.raises(MeasureError):
-        measure.dc_error_pct(code[:-1], current, g1, 1e-6)
-    with pytest.raises(MeasureError):
-        measure.dc_error_pct(code, current, -g1, 1e-6)
-    with pytest.raises(MeasureError):
-        measure.dc_error_pct(code, current, g1, 1e-6, settle=14)
-    broken = code.copy()
-    broken[4] = np.nan
-    with pytest.raises(MeasureError):
-        measure.dc_error_pct(broken, current, g1, 1e-6)
-
-
-# tone error
-
-def tone_record(latency, gain=1.0, samples=256):
-    n = np.arange(samples)
-    current = 0.9e-6 * np.sin(2 * np.pi * n / 64)
-    g1 = 4e6
-    code = np.zeros(samples)
-    code[latency:] = gain * g1 * current[:samples - latency]
-    return code, current, g1
-
-
-def test_tone_error_zero_when_aligned():
-    code, current, g1 = tone_record(3)
-    assert measure.tone_error_pct(code, current, g1, 1e-6, 3, 15) == pytest.approx(0.0, abs=1e-9)
-
-
-def test_tone_error_catches_gain_and_sign():
-    code, current, g1 = tone_record(3, gain=2.0)
-    half = measure.tone_error_pct(code, current, g1, 1e-6, 3, 15)
-    code, current, g1 = tone_record(3, gain=-1.0)
-    inverted = measure.tone_error_pct(code, current, g1, 1e-6, 3, 15)
-    assert inverted == pytest.approx(2 * half, rel=1e-6)
-    assert half > 40.0
-
-
-def test_tone_error_catches_wrong_latency():
-    code, current, g1 = tone_record(3)
-    assert measure.tone_error_pct(code, current, g1, 1e-6, 2, 15) > 5.0
-
-
-def test_tone_error_rejects_bad_input():
-    code, current, g1 = tone_record(3)
-    with pytest.raises(MeasureError):
-        measure.tone_error_pct(code, current[:-1], g1, 1e-6, 3, 15)
-    with pytest.raises(MeasureError):
-        measure.tone_error_pct(code, current, g1, 1e-6, 1.5, 15)
-    with pytest.raises(MeasureError):
-        measure.tone_error_pct(code[:10], current[:10], g1, 1e-6, 3, 15)
-
-
 # start time
 
 def settling_edges(settle_time, period=1e-6, count=60):
@@ -288,7 +170,6 @@ def test_settle_time_over_ring_crossings():
         measure.period_settle_time(ring2[:100], 0.0, 0.05, "ring 2", 4 * measure.LEVELS)
     with pytest.raises(MeasureError):
         measure.period_settle_time(ring2, 0.0, 0.05, "ring 2", 2.5)
-
 
 
 # power

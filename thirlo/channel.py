@@ -7,7 +7,6 @@ from thirlo import first_stage, logic, measure, rawfile
 
 RING1 = [f"v(xdut.n1{i})" for i in range(measure.STAGES)]
 RING2 = [f"v(xdut.n2{i})" for i in range(measure.STAGES)]
-WINDOW = 15
 SETTLE = 3
 ZERO_SAMPLES = 8
 DC_SAMPLES = 2
@@ -59,16 +58,6 @@ def start_up(time, ring1, supply, vdd, until, ring2_times, ring2_base):
     ring2_settled = measure.value_settle_time(ring2_times, ring2_base, supply_up[0], 0.05, "ring 2 advance",
                                               RING2_SAMPLES)
     return max(ring1_settled, ring2_settled) - supply_up[0]
-
-
-def ring_latency(advance, current, g1, offset, full_scale, candidates=(0, 1, 2)):
-    """The whole number of samples by which ring 1's own advance, less its offset, best follows g1 times the input;
-    only latencies that leave a whole window are tried."""
-    usable = [latency for latency in candidates if current.size - latency >= WINDOW]
-    if not usable:
-        raise ChannelError(f"the tone holds {current.size} samples, too few for a window of {WINDOW}")
-    errors = [measure.tone_error_pct(advance - offset, current, g1, full_scale, latency, WINDOW) for latency in usable]
-    return usable[int(np.argmin(errors))]
 
 
 def records(folder, vdd, fast):
