@@ -297,18 +297,125 @@ channel bench writes every timepoint.
 Channel run time
 ----------------
 
-A device evaluation of the kit's PSP model costs about 9 us of CPU, and the channel has about 750 devices after the
-pulsed latches replaced the flip-flops. With the charge tolerance that keeps the latches honest, a sample costs about
-40 to 50 s. What was done to bring a run down: the breakpoint grid after each clock edge was removed (20% fewer steps), the
-offset is taken from the cancelled output over 15 samples with the input held at zero for 20 samples instead of 44,
-reset comes 4 clock periods after the clock starts, the DC levels are as short as a 13-sample triangular mean allows
-after 3 samples of settling (17 periods), and the tone is 20 samples. A run is 79 clock periods after the first edge.
-Shorter DC levels were tried: with 9 periods the triangular mean spanned 5 samples and the slow-mode DC error at tt
-read 7.0%, because the second-order shaped error of about one level a sample falls only as the square of the window.
-In the CI run of commit 7f30947 each channel run took 57 to 69 minutes of elapsed time with eight runs sharing the
-machine, against the 30 CPU-minutes budgeted. At chgtol = 1e-18 (Latches flipped by long solver steps) the CI run of
-commit 106c1ef took 65 to 86 minutes a channel run. The device count is the next lever (the sampler is a third of the
-transistors).
+A channel run costs about 44 ms of CPU an accepted timepoint at chgtol = 1e-18 with the machine's eight cores busy
+(49 ms at the slow corner), and about 1,250 (fast mode) to 1,360 (slow mode) accepted timepoints a sample at tt. The
+part of the run that the logic fixes, the supply ramp and clock start, the 4 clock periods before reset and the 20
+zero-input samples of the offset window, costs 1,300 to 1,550 CPU-seconds at tt, at the slow corner in fast mode and
+at the fast corner in fast mode. A run of 30 CPU-minutes therefore leaves room for about six samples after the offset
+window, fewer than a DC level and a tone need, and the 30 CPU-minutes budgeted are not reached: a run costs 1,964 to
+2,358 CPU-seconds.
+
+The bench keeps that part and follows it with one DC level and a tone that rises from it, 37 clock periods after the
+first clock edge against 79:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Clock periods
+     - Input (of full scale)
+     - Gives
+   * - before reset
+     - 3.7
+     - 0
+     - start-up
+   * - offset window
+     - 20
+     - 0
+     - the logic's offset; G1's zero point from its last 8 samples; power from its last 12
+   * - level
+     - 5
+     - -0.6
+     - G1 and dc_error from its samples 4 and 5, after 3 of settling
+   * - tone
+     - 8
+     - -0.6 + 0.89 sin(2 pi fs/64 t)
+     - tone_error from its first 5 samples
+
+The tone at the band edge leaves the level at its steepest, so ring 1 has no step to settle from and the whole tone
+is at the largest slope of a -1 dBFS tone. The level's fifth sample ends 0.3 of a period into the tone, so G1 and the
+DC error take each sample's measured mean current.
+
+The code is the logic's d1 plus the step of its e1 estimate, less a constant offset, and d1 is ring 1's own advance
+less the step of ring 1's own phase remainder at CLKA (its phase less the decoded level). The code with the e1 step
+taken off and the remainder step put back is therefore ring 1's own advance less the offset, sample by sample, and a
+mean of the code differs from it only by the two quantization states at the mean's ends. The 79-period bench
+suppressed those states with triangular means of 13 and 15 samples, which left about 1% of full scale of
+second-order shaped noise in its DC figure and let first-stage leakage into its tone figure. An 11-sample mean matched
+to second-order shaping was 0.1% to 3.7% of full scale off the exact value on the same records. The measurement
+checks that the code has that form to the six decimals of the logic's log, with the e1 step's gain fitted, and takes
+the states off exactly, so a level needs only ring 1's settling and two samples and the tone is judged on every sample
+with no window. dc_error and tone_error therefore judge ring 1's tracking and the logic's offset, and the
+noise-cancellation filter is judged by the leakage figure below. With G1 taken through zero input and the level,
+dc_error is the logic's offset error. tone_error is the rms of the corrected code against G1 times the input, at the
+latency of 0 or 1 sample at which ring 1's own advance follows the input best.
+
+Power is taken at zero input after start-up. The 79-period bench took the mean over its two levels and its tone from
+the trough, a mix with a negative mean input, which drew 0.1 to 1.5 uW less; at tt in fast mode the figure moved from
+49.96 to 50.80 uW, over the specification's 50 uW.
+
+The logic's log reaches a sample only four rising edges after it. The replay holds the last words for 8 more clock
+edges and keeps the samples logged before the last real rising edge, whose codes equal those of a longer run
+(tests/test_logic.py).
+
+On the same records, exploratory runs of 62 clock periods with a level of 17 samples at -0.89 of full scale and a
+tone of 20 samples rising from it, the 79-period bench's estimators and the exact ones gave, in % of full scale with
+G1 through zero input and the level in both:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mode
+     - DC, 13-sample triangular mean
+     - DC, exact
+     - tone, 15-sample triangular window
+     - tone, exact, every sample
+     - first-stage leakage
+   * - tt, slow
+     - 1.69
+     - 0.73
+     - 3.54
+     - 3.28
+     - -0.11
+   * - tt, fast
+     - 0.81
+     - 0.76
+     - 3.22
+     - 2.92
+     - +0.08
+   * - slow, fast
+     - 2.94
+     - 1.86
+     - 3.06
+     - 1.57
+     - +0.41
+   * - fast, fast
+     - 0.65
+     - 0.44
+     - 3.86
+     - 4.80
+     - +0.05
+
+Against the 79-period bench's own figures (CI run of commit d2e5f8b) the 37-period bench moved dc_error from 1.91 to
+0.69% at tt in slow mode, 0.34 to 0.81% at tt in fast mode and 3.49 to 1.86% at the slow corner in fast mode, and
+tone_error from 2.96 to 3.92%, 3.79 to 3.92% and 3.16 to 1.44%. Only tt in fast mode is within the 0.5% of full
+scale that a shortened bench was to keep; the same-record table shows that the old windows carried about 1% of noise
+in the DC figure and the 0.41 leakage at the slow corner in fast mode in the tone figure. The new tone lies at its
+steepest slope throughout, where ring 1's lag is largest, which raises tone_error at tt in slow mode.
+
+start_us moved from 9.6 to 7.6 us at tt in slow mode and from 11.6 to 5.6 us at the slow corner in slow mode. Ring
+2's settling is judged on its advance less the fitted pulse and dither terms, and the fit now has 33 samples after
+reset instead of 75. The cause of the move is not traced; the row's 20 us is met either way.
+
+The first-stage leakage is minus the slope of the code less ring 1's own advance on the step of ring 1's own phase
+remainder, sample by sample and unfiltered. It is fitted together with the steps of ring 2's own quantization error
+and of the dither, each as the logic's e1 estimate scales them, so that the fit's residual is ring 2's own fit error.
+A working noise-cancellation filter gives about 0, none 1 and an inverted one about 2: the same runs' words replayed
+through copies of the logic without the filter's e1 terms gave 1.000 in every run, and with them inverted 1.59 to
+2.31. Where the code is still held at zero in the offset window, the logic's output before its offset enters the fit
+instead. Over the bench's 21 fitted samples the fit's standard error is 0.05 to 0.19, and at the slow and fast
+corners in fast mode the 37-period runs and the 62-period runs differ by 0.25 to 0.30, so a figure near the row's
+0.29 is not yet judged reliably.
 
 Latches flipped by long solver steps
 ------------------------------------
@@ -671,3 +778,147 @@ In the channel at tt the four units left 0.118 and 0.099 level rms (slow and fas
 two units each gave 0.127 level rms and 47.81 uW at tt in fast mode, and 0.098 level rms in the ring 2 bench at the
 fast corner in fast mode, where the channel with one unit had left 0.173 and with four 0.108. The two-unit channel is
 not run at the other corners, so the four units stay, and power_slow stands on signoff/pending.
+
+Tuning bench load
+-----------------
+
+The tuning bench loaded each ring 1 node with 2 fF, while the product's buffer (l = 3 um) is about 30 to 35 fF of
+gate, voltage dependent. Each node now drives the buffer cell, and each buffer drives the input devices of the two
+NOR2 and two AND2 gates that it feeds in the detector, with their channels on the rails. The whole detector was
+tried first. Over the first 24 us at tt in slow mode it gave a -FS period 0.043% shorter (3.03083 against
+3.03213 us) and took 2.5 times the CPU, because its gates switch within a nanosecond at every boundary. With the
+load the advances fall by 4% to 7% and the nonlinearity moves by at most 0.02% of span; the interval width spread
+falls to 0.08 to 0.12 levels.
+
+Tuning bench run time
+---------------------
+
+The long bench (21 periods a level, relative tolerance 1e-5) took 1079 to 1452 CPU-seconds a run with the
+product's load. The short bench took 67,000 to 80,000 Newton iterations, 99 to 129 CPU-seconds with the
+machine's eight cores busy, in `signoff sim` runs of the deck of commit 6a2c762 (123 to 139 s in the CI run of
+commit 3226e47). At tt in both modes and at the slow corner in fast mode its advances are within
+0.005 levels and its nonlinearity within 0.004% of span of the long bench on the same load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - relative tolerance 1e-3, 1e-4, 1e-5, 1e-6 (first 24 us, detector load, tt, slow mode)
+     - -FS period scattered by 0.1%, 3.0360, 3.03083, 3.02968 us; timepoints 1157, 5467, 13322, 26385
+   * - settling after a step of FS/4 (long bench records, tt)
+     - time constant about 1.1 clocks (0.27 us) in fast mode and 0.5 clocks in slow mode; 3 clocks after a
+       step in fast mode the advance is 0.05 levels low, and it needs about 9 clocks to come within 1e-4
+   * - estimates over a short window, on the fast-mode long record
+     - exponential settling model: errors up to 0.009 levels with an unstable time constant. End-of-window
+       frequency from a quadratic phase: nonlinearity off by up to 0.017% of span. Advance plus its drift:
+       nonlinearity off by up to 0.06%. Least-squares line through every crossing with a common step
+       history: bias -0.004 to -0.006 levels, smooth across the levels, nonlinearity within 0.001%.
+   * - start-up
+     - the ring runs in order from 3.3 to 6.6 clocks and is still settling at 12 at every corner, so the
+       start-up is 12 clocks at -1.25 FS and -FS is reached by an FS/4 step like every other level
+   * - relative tolerance 2e-5 (short bench)
+     - 18% fewer iterations than 1e-5; advances within 0.001 levels, nonlinearity within 0.001%
+   * - relative tolerance 3e-5
+     - nonlinearity 0.007% of span off the long bench at tt in fast mode
+   * - trapezoidal integration
+     - 23% fewer iterations, nonlinearity 0.005% off gear (fast corner, slow mode)
+   * - truncation tolerance 14
+     - 19% fewer iterations; tightened tenfold, the nonlinearity moved by 0.009% and the advances by up to
+       0.009 levels
+   * - fast-mode windows of 1.35 periods
+     - 5% fewer iterations, within 0.005 levels and 0.001% of the long bench at tt; not built
+   * - step limit 1/(20 fclk), written record
+     - the limit held on 50 to 70 steps of a run; the record costs a fraction of a second
+
+Each level settles for 2 clocks (slow mode) or 3.5 clocks (fast mode), and is measured over a window sized for
+1.35 or 1.5 periods at 0.75 of the nominal advance. The extracted ring at the fast corner in slow mode runs at
+0.80 of the nominal advance, and its window still holds 1.29 periods. The advance is the slope of a
+least-squares line through every crossing of the seven nodes, each of the 14 boundaries with its own offset, and
+the interval widths come from those offsets. A window must hold 1.2 periods, with the ring in order from the
+window before, and its first and last periods must agree within 0.3% of the advance. The worst seen is 0.22% at
+the fast corner in fast mode. With every tolerance tightened tenfold the advances rose together by 0.002 to 0.006
+levels and the nonlinearity moved by 0.001% of span.
+
+Ring 1's advance settles after an input step with a time constant of about 1.1 clocks in fast mode and 0.5 clocks
+in slow mode at tt. The cause is not traced; ring 1's PMOS gate line PB, driven by its one-unit bias leg, is the
+likely one, as it was for ring 2.
+
+Shortened first-stage bench
+---------------------------
+
+The first-stage bench counted 12 clock edges of a ramp from -FS to +FS after 3.5 (slow mode) or 6.5 (fast mode)
+periods of clock, and a run cost 8.3 to 11.8 CPU-minutes. It now runs as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - clock starts
+     - first counted edge
+     - counted samples
+   * - slow
+     - 2.0 us
+     - 5.5 us
+     - 2 at -FS, then 2 after a step to +FS
+   * - fast
+     - 1.75 us
+     - 2.125 us
+     - 16 at -0.6375 of full scale (Boundary samples), then 2 after a step to +FS
+
+Ring 1 follows a step of its input within about a sample but lags a ramp by about a sample. Over a ramp of 4 samples
+its advance at the fast corner in fast mode rose only from 4.8 to 7.2 levels, against 9.4 at +FS in the tuning bench,
+so the ends of the range are held as steps. The second sample after the step to +FS advances 8.0 levels there.
+
+In fast mode ring 1 runs in order from 1.19 to 1.38 us over the corners, before the first CLKA edge at 1.875 us. In
+slow mode it runs in order only from 2.2 to 3.8 us. With counting from 4.5 us, the pulse that CLKA set at 3.5 us at
+tt, before ring 1 ran, lasted until 4.82 us, and the first counted edge found no new pulse, so slow mode still
+counts from 5.5 us.
+
+The supply currents are no longer saved, and the bench no longer gives the blocks' supply power, which no row holds.
+
+A clock period costs 950 to 1,100 accepted timepoints in fast mode and 1,150 to 1,300 in slow mode, and ring 1 running
+without the clock about half of that in fast mode. The bench of commit b520bcc took 22,598 timepoints at the slow
+corner in fast mode. In `signoff sim` runs of the deck of commit 1cdaf19 a slow-mode run took 8,800 to 10,600 accepted
+timepoints and a fast-mode run 21,400 to 23,000, of which the 16 boundary samples take about 16,000, so a fast-mode
+run costs about twice the 6 CPU-minutes budgeted. Two cuts are not tried: stepping the input at 1.5 us, before the
+clock starts, would save the two samples that follow the step, and running the boundary samples at the fast corner
+alone would take the other fast-mode runs to about 6,000 timepoints.
+
+Boundary samples
+----------------
+
+latch_r can race CLKB only when CLKA comes within about 1 ns of a window boundary, and 12 samples of a ramp did so in
+under one sample a run. In fast mode the bench holds the input at -0.6375 of full scale for 16 samples, where ring 1
+advances 5.00 levels a sample at the fast corner. 5 is prime to 14, so 14 successive samples lie in 14 different
+levels, and with the advance within 0.005 level of 5 their distances from the boundaries stay within 0.1 level once
+the clock's phase is set. The first two samples follow the input step (advances of 5.49 and 5.25 levels) and are
+not relied on. At the fast corner in fast mode CLKA came within 0.071 level of every boundary with no bad word,
+missing or spurious pulse.
+
+The level and the phase were set from two runs at -0.62 and -0.66 of full scale, which advanced 5.025 and 4.94 levels
+a sample. Ring 1's phase at each CLKA edge was interpolated between them, the level was chosen to keep it level, and
+the clock was shifted by -13.9 ns (tphase) to centre the distances on the boundaries. No short record reaches every
+boundary from an unknown phase: each sample lies in one of 70 cells 0.2 level wide, so that needs at least 70
+samples. Ring 1's phase at the boundary samples follows its start-up, which any change to the circuit moves. With
+errext's odd resets rewired (Pulse width row) it moved by 5.5 levels and no boundary was reached. After a change to
+any cell in the bench, the two runs and the shift are made again; boundaries_reached shows when they are needed.
+
+At tt and the slow corner the same input advances 5.4 to 5.9 and 4.8 to 5.4 levels a sample and reaches 3
+boundaries. The boundary samples also pass through every level, so a slip confined to some levels shows in every
+fast-mode run. The four slow-mode samples at tt all lie in even levels (10, 2, 6 and 0).
+
+Pulse width row
+---------------
+
+The pulse carries the first stage's error into ring 2, and the noise-cancellation filter differentiates ring 2's
+output, so a width error reaches the output first-order shaped and puts 1.0e-4 times its mean square into the band
+at OSR 32 (pi^2/(3 OSR^3)). A -1 dBFS tone is 0.89 x 2.4 = 2.14 levels, 2.28 level^2 of power. The specification's
+52 dB leaves it 1.44e-5 level^2 of noise, and its stretch row's 62 dB 1.44e-6. A width error of 0.12 level rms leaks
+1.44e-6 level^2, the whole noise of the stretch row and a tenth of that of the 52 dB rows, so first_stage_width
+allows 0.12 level. A part common to every pulse cancels in the filter's difference, so the figure is the largest
+departure of a pulse's width error from the mean over the record, which bounds the rms of the rest. This takes the
+width error to be as white as the quantization error that it follows.
+
+In a copy of the bench with each odd level's latch_r reset from T[k+2] in place of T[k+3], at the fast corner in fast
+mode, every count stayed 0 while the figure rose to 0.457 level (worst width error 0.830).

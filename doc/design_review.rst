@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the specification, the plan and the locked
 limits. They worked concrete cases through it and reported each fault with its failing case. A second review of the
 plan added the cases R1 to R3. The table keeps each finding, the fix as built in the first transistor-level cut, and
-the run or test that covers it. A review of that cut, with the channel rerun at tt, added the cases C1 to C8, and
-the corner runs after it added C9 to C11. The review of the corners work added D1 to D3, and its channel runs D4 and
-D5. A finding whose covering run is not built yet names the pending row that holds it.
+the run or test that covers it. A review of that cut, with the channel rerun at tt, added the cases C1 to C8, and the
+corner runs after it added C9 to C11. The review of the corners work added D1 to D3, and its channel runs D4 and D5.
+The review of the error path and of CI's run time added E1 to E6. A finding whose covering run is not built yet names
+the pending row that holds it.
 
 Ordinary operation
 ------------------
@@ -160,8 +161,8 @@ Second review
      - Ring 1 advances 7 levels at zero input and corners move this by about 1.4 levels, about 60% of full scale. A
        bench that fits G1 and an offset absorbs that error.
      - The logic takes a triangular mean of the cancelled output over 15 samples after reset, with the input held
-       at zero, and subtracts it from CODE. The channel bench takes G1 from ring 1's own frequency at the two DC
-       levels as a slope alone and removes no offset.
+       at zero, and subtracts it from CODE. The channel bench takes G1 from ring 1's own frequency at zero input
+       and at its DC level as a slope alone and removes no offset of its own.
      - channel bench (dc_error_pct at every corner)
    * - R2
      - high
@@ -322,3 +323,72 @@ Review of the corners work
      - Ring 2's bias leg and PMOS bias diode are four units each (design notes, Ring 2's PMOS gate line lagged the dac
        in fast mode).
      - ring 2 bench at every corner in both modes (fit residual, spill); channel bench (residue check)
+
+Review of the error path and run time
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - high
+     - CI took 111 to 113 of its 120 minutes: six channel runs of 51 to 65 CPU-minutes and eighteen tuning runs of
+       about 8, with the fault's six tuning runs last, left no room for the model, the agreement, the flow or their
+       faults.
+     - Every bench is cut to what its rows need and settled against its long version (design notes, Tuning bench
+       run time, Shortened first-stage bench, Channel run time). The channel runs 37 clock periods instead of 79,
+       with the code's quantization states removed exactly at the ends of each mean; the tuning bench takes a
+       least-squares advance over 1.35 to 1.5 periods a level instead of 21. CI took 51 minutes for commit 3226e47.
+       The channel (35 to 44 minutes of analysis a run), the first-stage runs (16 to 18 in fast mode) and the tuning
+       runs (2.1 to 2.3) are still over their budgets.
+     - README cost table and CI time from a whole CI run; pending (channel_cpu, first_stage_cpu, tuning_cpu,
+       ci_time)
+   * - E2
+     - high
+     - The logic holds rho = 2.727 at every corner where ring 2 gives 2.58 to 2.80, so even an exact g_d leaves G2
+       off by -5.4% to +2.7% and gd_error fails at five of six cases.
+     - Not fixed here. The correlator is to measure the pulse path's own gain at each corner and seed.
+     - pending (correlator, thirlo:spec:gd_error)
+   * - E3
+     - high
+     - The channel's 15-sample triangular means hid first-order leakage: no noise-cancellation filter gave 3% worst
+       and an inverted one about 1.5% rms, under the 5% limit, while the logic's constants were off by -35% to
+       +17% at the corners.
+     - The channel prints channel.leakage, the unfiltered slope of the code less ring 1's own advance on the step
+       of ring 1's phase remainder, which reads about 0 with the filter, 1 without it and 2 inverted. The row
+       ncf_leakage holds it within 0.29, from half the noise of the stretch row's 62 dB.
+     - channel bench at every corner in both modes; tests/test_measure.py and tests/test_channel.py (known
+       leakage, sign, no filter); pending (thirlo:spec:ncf_leakage, -0.31 at the fast corner in slow mode)
+   * - E4
+     - medium
+     - No row held the pulse width (0.258 level at the slow corner in fast mode), so errext resetting its odd
+       levels one window early passed every count. CLKA came within 1 ns of a window boundary in under one sample
+       a run, and only there can latch_r race CLKB.
+     - The row first_stage_width holds each pulse's width error within 0.12 level of the record's mean, the leak
+       that alone gives 62 dB; a copy with the odd resets taken from T[k+2] gave 0.457 level with every count zero.
+       In fast mode the bench holds the input where ring 1 advances 5.00 levels a sample at the fast corner, with
+       the clock's phase set, so 14 samples step CLKA within 0.1 level of every boundary, and the row
+       first_stage_boundaries holds 14 there. The level and phase must be set again after any change to a cell in
+       the bench (design notes, Boundary samples).
+     - first_stage bench at every corner in both modes (width_deviation_max) and at the fast corner in fast mode
+       (boundaries_reached, counts zero); tests/test_first_stage.py (odd levels a level short)
+   * - E5
+     - medium
+     - The tuning bench loaded each ring 1 node with 2 fF where the buffer is 30 to 35 fF of gate, so tuning_inl,
+       the advances and ring1.toml's extracted row were measured on a lighter ring than the product's.
+     - Every node drives the buffer cell, and each buffer the input devices of the detector gates it feeds. The
+       advances fell by 4% to 7%, and the nonlinearity moved by at most 0.02% of span (design notes, Tuning bench
+       load).
+     - tuning bench in signoff/thirlo.toml and signoff/ring1.toml at every corner in both modes
+   * - E6
+     - medium
+     - The power rows count the transistor circuit alone; the logic's 139 flip-flops may draw about 5 uW in slow
+       mode and 20 uW in fast mode.
+     - Not fixed here. The flow is to report the logic's power at a channel replay's activity.
+     - pending (flow)

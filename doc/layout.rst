@@ -118,9 +118,9 @@ Extracted wiring capacitance by net, from the same extraction:
 The stage sources differ because the starve units of stage 0 sit at the row ends and those of stage 6 next to the
 diode, so their Metal2 tracks differ in length.
 
-The tuning bench ran on the extracted ring at every corner in the signoff run of signoff/ring1.toml, and on the
-schematic in the signoff run of signoff/thirlo.toml, both in one whole CI run of commit d2e5f8b (advance in levels a
-sample at -FS, zero and +FS, nonlinearity in % of span):
+The tuning bench, with the product's buffer on every ring 1 node, ran on the extracted ring at every corner in the
+signoff run of signoff/ring1.toml, and on the schematic in the signoff run of signoff/thirlo.toml, both in one whole
+CI run of commit 3226e47 (advance in levels a sample at -FS, zero and +FS, nonlinearity in % of span):
 
 .. list-table::
    :header-rows: 1
@@ -135,55 +135,57 @@ sample at -FS, zero and +FS, nonlinearity in % of span):
      - eps, schematic
    * - tt
      - slow
-     - 4.46, 6.65, 8.87
-     - 0.165
-     - +0.017
-     - 4.88, 7.26, 9.67
-     - 0.148
-     - +0.015
+     - 4.24, 6.32, 8.43
+     - 0.172
+     - +0.018
+     - 4.61, 6.87, 9.16
+     - 0.154
+     - +0.016
    * - tt
      - fast
-     - 4.52, 6.79, 9.04
-     - 0.237
-     - -0.021
-     - 4.92, 7.40, 9.87
-     - 0.140
-     - -0.012
+     - 4.29, 6.46, 8.59
+     - 0.253
+     - -0.023
+     - 4.65, 7.01, 9.34
+     - 0.159
+     - -0.014
    * - slow
      - slow
-     - 4.68, 6.85, 8.95
-     - 0.458
-     - -0.043
-     - 5.03, 7.38, 9.65
-     - 0.415
-     - -0.039
+     - 4.51, 6.59, 8.62
+     - 0.467
+     - -0.044
+     - 4.83, 7.08, 9.27
+     - 0.423
+     - -0.040
    * - slow
      - fast
-     - 4.25, 6.10, 7.86
-     - 0.801
-     - -0.070
-     - 4.60, 6.63, 8.57
-     - 0.721
-     - -0.064
+     - 4.08, 5.86, 7.55
+     - 0.818
+     - -0.072
+     - 4.41, 6.35, 8.20
+     - 0.737
+     - -0.065
    * - fast
      - slow
-     - 4.04, 5.97, 7.94
-     - 0.213
-     - +0.020
-     - 4.53, 6.69, 8.87
-     - 0.178
-     - +0.017
+     - 3.80, 5.61, 7.46
+     - 0.206
+     - +0.019
+     - 4.23, 6.24, 8.28
+     - 0.174
+     - +0.016
    * - fast
      - fast
-     - 4.04, 6.21, 8.46
-     - 0.625
+     - 3.79, 5.82, 7.94
+     - 0.633
      - +0.065
-     - 4.50, 6.89, 9.38
-     - 0.625
+     - 4.19, 6.42, 8.75
+     - 0.627
      - +0.065
 
-The extracted ring runs 7 to 11% slower than the schematic and bends the same way at every corner, as much or more.
+The extracted ring runs 7 to 10% slower than the schematic and bends the same way at every corner, as much or more.
 The specification's limit of 0.1% is missed everywhere on the extracted ring, and the row stands on signoff/pending.
+With 2 fF on each node in place of the buffers (CI run of commit d2e5f8b) the extracted nonlinearity was 0.165 /
+0.237, 0.458 / 0.801 and 0.213 / 0.625% (slow mode / fast mode) at tt, the slow and the fast corner.
 
 Two diagnostic pairs of runs at tt, on the first drawing with a 6 um PMOS bias diode, took copies of its tuning decks
 and removed one group of extracted wiring capacitors:

@@ -49,7 +49,7 @@ def collect(folder):
 
 
 def table(runs):
-    lines = ["| run | analysis (CPU s) | timepoints |", "|---|---|---|"]
+    lines = ["| run | analysis time (s) | timepoints |", "|---|---|---|"]
     lines += [f"| {run} | {seconds:.0f} | {points} |" for run, seconds, points in runs]
     total = sum(seconds for _, seconds, _ in runs)
     lines.append(f"| all {len(runs)} runs | {total:.0f} ({total / 60:.0f} min) | |")

@@ -49,48 +49,57 @@ kit's sg13_lv devices and cap_cmim, and the logic is synthesisable SystemVerilog
 
 Ring 1 is drawn, and its extracted figures are in doc/layout.rst (Ring 1 layout). Every figure below comes from the
 schematic, from the signoff run of signoff/thirlo.toml in one whole CI run (`bash .ci/run` on a clean clone of commit
-d2e5f8b with an empty HOME, shared/ beside it), which ended SIGNOFF OPEN for both configurations. This commit differs
-from it only in comments, documents and a layout script that draws the same GDS.
+3226e47 with an empty HOME, shared/ beside it), which ended SIGNOFF OPEN for both configurations. This commit differs
+from it only in documents, the pending reasons and the cost table's column name. Analysis times are ngspice's own
+(`rusage all`), with the machine's eight cores busy; the cost of every run is under Running it.
 
 The channel bench (benches/channel.sp) runs the whole IP with the logic's own dither: a supply ramp, 4 clock periods
-before reset, 20 zero-input samples for the offset, two DC levels of 17 samples at +0.6 and -0.6 of full scale, and 20
-samples of a tone at the band edge starting at its trough, 79 clock periods after the first edge. Its measurement takes
-G1 and the offset from ring 1's own frequency at the two DC levels, compares the code with G1 times the pin current
-through a 15-sample triangular window, and judges the tone at the whole-sample latency by which ring 1's own advance
-follows the input. It gives no figure while a first-stage count is not zero, or while ring 2's advance does not fit
-the measured pulse and dither within 0.15 level rms. The analysis times are ngspice's elapsed time, with other
-runs sharing the machine's eight cores.
+before reset, the 20 zero-input samples of the logic's offset window, 5 samples at -0.6 of full scale, and a band-edge
+tone of amplitude 0.89 of full scale rising from that level at its steepest, 37 clock periods after the first edge.
+Its measurement takes G1 from ring 1's own advance at zero input and at the level. It checks that the code is the
+logic's d1 plus the step of its e1 estimate less one offset, and takes the first stage's and the e1 estimate's states
+off exactly at the ends of every mean, so dc_error_pct is the logic's offset error against ring 1's own advance and
+tone_error_pct judges every tone sample without a window (design notes, Channel run time). The noise-cancellation
+filter is judged by leakage, the first-stage error that reaches the code (about 0 with the filter, 1 without it, 2
+inverted), with its standard error in brackets. Power is taken at zero input after start-up. The bench gives no
+figure while a first-stage count is not zero, or while ring 2's advance does not fit the measured pulse and dither
+within 0.15 level rms.
 
-| corner | mode | dc_error_pct | tone_error_pct | start_us | power_uw | ring 2 residual | analysis time (min) |
-|---|---|---|---|---|---|---|---|
-| tt | slow | 1.91 | 2.96 | 9.6 | 15.3 | 0.118 | 77 |
-| tt | fast | 0.34 | 3.79 | 2.2 | 50.0 | 0.099 | 72 |
-| slow | slow | 2.29 | 1.93 | 11.6 | 11.7 | 0.105 | 82 |
-| slow | fast | 3.49 | 3.16 | 2.2 | 39.8 | 0.086 | 75 |
-| fast | slow | 1.67 | 2.84 | 9.6 | 20.8 | 0.118 | 66 |
-| fast | fast | 2.14 | 2.99 | 2.2 | 62.5 | 0.108 | 63 |
+| corner | mode | dc_error_pct | tone_error_pct | start_us | power_uw | ring 2 residual | leakage | analysis time (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | slow | 0.69 | 3.92 | 7.6 | 15.58 | 0.093 | +0.00 (0.15) | 2401 |
+| tt | fast | 0.81 | 3.92 | 2.2 | 50.80 | 0.102 | +0.09 (0.05) | 2378 |
+| slow | slow | 0.84 | 3.80 | 5.6 | 11.88 | 0.110 | +0.05 (0.13) | 2650 |
+| slow | fast | 1.86 | 1.44 | 2.2 | 40.60 | 0.085 | +0.11 (0.19) | 2486 |
+| fast | slow | 0.08 | 3.36 | 9.6 | 21.23 | 0.115 | -0.31 (0.14) | 2133 |
+| fast | fast | 0.48 | 1.98 | 2.2 | 64.04 | 0.121 | -0.20 (0.09) | 2105 |
 
-The function, DC and start-up rows are met at every corner in both modes, and power_fast at tt with 0.04 uW to spare
-(49.96 uW). power_slow is missed at tt by 0.29 uW (15.29 uW): ring 2's bias leg and PMOS bias diode, four units each so
-that ring 2's PMOS gate line follows the dac within a fast-mode sample, cost 0.66 uW more in slow mode than two units
-each (design notes, Ring 2's PMOS gate line lagged the dac in fast mode). With two units each, in a copy run by
-`signoff sim` at tt, the channel gave 14.63 and 47.81 uW and ring 2 residuals of 0.114 and 0.127; that variant is not
-run at the other corners.
+The function, DC and start-up rows are met at every corner in both modes. Both power rows are missed at tt: 15.58 uW
+in slow mode and 50.80 uW in fast mode. The 79-period bench of commit d2e5f8b took power over its two levels and a
+tone from the trough, whose mean input was negative, and gave 15.29 and 49.96 uW; at zero input the rings run faster.
+Ring 2's bias leg and PMOS bias diode, four units each so that ring 2's PMOS gate line follows the dac within a
+fast-mode sample, cost 0.66 uW more in slow mode than two units each (design notes, Ring 2's PMOS gate line lagged the
+dac in fast mode). ncf_leakage is met everywhere except at the fast corner in slow mode (-0.31 against 0.29); the logic's fixed
+rho g_d of 4.58 stands against ring 2's pulse gains of 2.99 to 5.38 until the dither correlator is built.
 
-The first-stage bench (benches/first_stage.sp) runs bias, ring 1, buffers, detector, errext, sampler and clkbuf over
-12 samples of an input ramp from -FS to +FS, and checks every sample against ring 1's own phase.
+The first-stage bench (benches/first_stage.sp) runs bias, ring 1, buffers, detector, errext, sampler and clkbuf, and
+checks every sample against ring 1's own phase. In slow mode it counts 4 samples from 5.5 us, 2 at -FS and 2 after a
+step to +FS. In fast mode it counts 16 samples at -0.6375 of full scale, where CLKA comes within 0.1 level of each of
+ring 1's 14 boundaries at the fast corner, then 2 after a step to +FS (design notes, Boundary samples). The width
+deviation is the largest departure of a pulse's width error from the record's mean width error, which the row
+first_stage_width holds within 0.12 level.
 
-| corner | mode | bad words | missing pulses | spurious pulses | worst width error | worst level slip | analysis time (min) |
-|---|---|---|---|---|---|---|---|
-| tt | slow | 0 | 0 | 0 | 0.019 | 0.000 | 13 |
-| tt | fast | 0 | 0 | 0 | 0.163 | 0.087 | 16 |
-| slow | slow | 0 | 0 | 0 | 0.078 | 0.000 | 14 |
-| slow | fast | 0 | 0 | 0 | 0.258 | 0.200 | 16 |
-| fast | slow | 0 | 0 | 0 | 0.035 | 0.000 | 11 |
-| fast | fast | 0 | 0 | 0 | 0.107 | 0.121 | 12 |
+| corner | mode | samples | bad words | missing pulses | spurious pulses | worst width error | width deviation | worst level slip | boundaries reached | analysis time (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | slow | 4 | 0 | 0 | 0 | 0.022 | 0.021 | 0.108 | 2 | 379 |
+| tt | fast | 18 | 0 | 0 | 0 | 0.173 | 0.066 | 0.231 | 3 | 985 |
+| slow | slow | 4 | 0 | 0 | 0 | 0.084 | 0.027 | 0.000 | 1 | 483 |
+| slow | fast | 18 | 0 | 0 | 0 | 0.274 | 0.079 | 0.316 | 3 | 1090 |
+| fast | slow | 4 | 0 | 0 | 0 | 0.024 | 0.013 | 0.000 | 2 | 340 |
+| fast | fast | 18 | 0 | 0 | 0 | 0.112 | 0.050 | 0.203 | 14 | 941 |
 
-Supply power of the first stage's blocks at tt (first-stage bench, uW); the bias block's supply carries ring 1's diode
-current:
+Supply power of the first stage's blocks at tt (uW), from the 12-sample first-stage bench of commit d2e5f8b, which
+gave them; the bench no longer measures them. The bias block's supply carries ring 1's diode current:
 
 | mode | bias | ring1 | buffer | detector | errext | clock | sampler |
 |---|---|---|---|---|---|---|---|
@@ -110,18 +119,21 @@ Ring 2 and the dac under known pulses and dither (benches/ring2.sp):
 
 The logic holds a2 = 3.07, g_d = 1.68 and rho = 2.73 for both modes until the dither correlator is built.
 
-Ring 1 tuning (bench tuning), slow mode / fast mode, with the spread of its 14 interval widths in levels:
+Ring 1 tuning (bench tuning), slow mode / fast mode, with the product's buffer on every node, each loaded by the
+detector gates' inputs that it drives, and the spread of its 14 interval widths in levels:
 
-| corner | advance at -FS | advance at +FS | advance at zero | tuning nonlinearity (% of span) | curvature eps | interval width spread |
-|---|---|---|---|---|---|---|
-| tt | 4.88 / 4.92 | 9.67 / 9.87 | 7.26 / 7.40 | 0.148 / 0.140 | +0.015 / -0.012 | 0.157 / 0.155 |
-| slow | 5.03 / 4.60 | 9.65 / 8.57 | 7.38 / 6.63 | 0.415 / 0.721 | -0.039 / -0.064 | 0.152 / 0.111 |
-| fast | 4.53 / 4.50 | 8.87 / 9.38 | 6.69 / 6.89 | 0.178 / 0.625 | +0.017 / +0.065 | 0.154 / 0.130 |
+| corner | advance at -FS | advance at +FS | advance at zero | tuning nonlinearity (% of span) | curvature eps | interval width spread | analysis time (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 4.61 / 4.65 | 9.16 / 9.34 | 6.87 / 7.01 | 0.154 / 0.159 | +0.016 / -0.014 | 0.121 / 0.116 | 135 / 139 |
+| slow | 4.83 / 4.41 | 9.27 / 8.20 | 7.08 / 6.35 | 0.423 / 0.737 | -0.040 / -0.065 | 0.120 / 0.078 | 130 / 134 |
+| fast | 4.23 / 4.19 | 8.28 / 8.75 | 6.24 / 6.42 | 0.174 / 0.627 | +0.016 / +0.065 | 0.115 / 0.088 | 125 / 123 |
 
-The tuning nonlinearity misses the specification's 0.1% at every corner. Its bend follows the supply against
-the switches' gate voltages and changes sign between the corners (design notes, Tuning nonlinearity above the
-specification's limit). doc/tuning.png shows the tuning curves at tt; `make plots` (thirlo/plots.py) makes it from
-the runs of the last signoff run.
+With a 2 fF load on each node in place of the buffers (CI run of commit d2e5f8b) the advances were 4% to 7% higher and
+the nonlinearity 0.148 / 0.140, 0.415 / 0.721 and 0.178 / 0.625% at tt, the slow and the fast corner (design notes,
+Tuning bench load). The tuning nonlinearity misses the specification's 0.1% at every corner. Its bend follows the
+supply against the switches' gate voltages and changes sign between the corners (design notes, Tuning nonlinearity
+above the specification's limit). doc/tuning.png shows the tuning curves at tt; `make plots` (thirlo/plots.py) makes
+it from the runs of the last signoff run.
 
 A change of FAST with the logic in reset (`make fast-change`, benches/fast_change.sp, at tt on the schematic of commit
 51489f8, before the later changes to ring 1, ring 2 and the dac) took the rings to their new speed within 5% in these times:
@@ -152,12 +164,30 @@ The tests that CI runs (the pytest suite, then `signoff run` on every configurat
 
 `signoff` prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item is on the pending list, signoff/pending, which .ci/run prints. make check runs the two configurations side by
-side, signoff/ring1.toml at low priority. On this 8-core machine the whole of CI took 113 minutes for commit d2e5f8b,
-with other runs sharing the machine for its first 45 minutes: 93 minutes of signoff/thirlo.toml's specification runs,
-most of them the six channel runs of 79 clock periods each (63 to 82 minutes each at chgtol = 1e-18), then 19 minutes
-for the planted fault's six tuning runs. signoff/ring1.toml ran beside it and ended within that time. That is far
-more than the 75 minutes aimed at, and a channel run is more than the 30 CPU-minutes
-budgeted; the design notes (Channel run time) say what was tried.
+side, signoff/ring1.toml at low priority, and .ci/run prints make check's elapsed and CPU time.
+
+On this 8-core machine the whole of CI (`bash .ci/run` on a clean clone of commit 3226e47, empty HOME, nothing else
+running) took 51 minutes, of which make check took 3,043 s elapsed and 21,871 s (365 minutes) of CPU. The
+specification runs of signoff/thirlo.toml took 2,780 s and its planted fault's six tuning runs 247 s after them.
+signoff/ring1.toml ran beside it and ended within that time. The commit d2e5f8b before the benches were cut took 113
+minutes. Each run's analysis time and transient timepoints, from ngspice's `rusage all` in that run (`make costs`
+prints them for the last signoff run), in seconds / timepoints:
+
+| bench | record | tt, slow | tt, fast | slow, slow | slow, fast | fast, slow | fast, fast | budget (s) |
+|---|---|---|---|---|---|---|---|---|
+| channel | 37 clock periods | 2401 / 67,070 | 2378 / 66,199 | 2650 / 71,400 | 2486 / 66,901 | 2133 / 60,825 | 2105 / 60,158 | 1800 |
+| first_stage | 4 (slow mode) or 18 (fast mode) samples | 379 / 12,703 | 985 / 31,732 | 483 / 14,503 | 1090 / 32,156 | 340 / 11,384 | 941 / 29,211 | 360 |
+| tuning | 9 levels of 1.35 to 1.5 periods | 135 / 22,802 | 139 / 23,726 | 130 / 22,359 | 134 / 22,901 | 125 / 21,388 | 123 / 21,634 | 120 |
+| ring2 | known pulses and dither | 143 / 24,730 | 142 / 23,387 | 151 / 25,587 | 139 / 24,489 | 136 / 23,844 | 129 / 22,523 | 240 |
+| tuning, planted fault | as tuning | 240 / 42,049 | 244 / 42,538 | 236 / 39,649 | 214 / 37,849 | 222 / 38,668 | 215 / 37,948 | |
+| tuning, extracted ring 1 | as tuning | 2416 / 20,981 | 2420 / 22,069 | 2411 / 20,752 | 2416 / 21,208 | 2393 / 19,862 | 1277 / 19,726 | |
+
+ngspice's analysis time is elapsed time. Every run of signoff/thirlo.toml had a core of its own, so there it is the
+run's CPU time; the extracted ring's runs at low priority waited for cores, and their timepoints, fewer than the
+schematic's, give their cost. The ring 2 bench is the only one within its budget. The channel's supply ramp, 4 periods
+before reset and the logic's 20-sample offset window alone take 1,300 to 1,550 s, the fast-mode first-stage runs
+spend about 16,000 timepoints on their boundary samples, and the tuning runs are 3 to 19 s over; the design notes
+(Channel run time, Shortened first-stage bench, Tuning bench run time) say what was tried.
 
 Single benches at tt: `make channel`, `make first-stage`, `make ring2`, `make tuning` and `make fast-change`. `make
 crossed` runs the benches at the crossed corners and `make mismatch` the fixed-seed mismatch runs. `make layout` draws
@@ -170,7 +200,7 @@ ring 1 (build/gds/ring1.gds), and `signoff run signoff/ring1.toml` judges it.
 | cells | one SPICE subcircuit a block; detector, errext, sampler and thirlo are parents included by the benches |
 | benches | the ngspice decks tuning, first_stage, ring2, channel, fast_change and bias (the last two with no row), and the solver settings they share (solver.inc) |
 | rtl, tb | the logic, its logging wrapper, the replay bench that runs it on a channel run's words, and its unit bench |
-| thirlo | Python measurement code (numpy, scipy) run after each bench |
+| thirlo | Python measurement code (numpy, scipy) run after each bench, the tuning plot and the cost table of a signoff run |
 | tests | pytest; tests/cases for own inputs, tests/faults for deliberate-bug patches |
 | signoff | thirlo.toml, ring1.toml, the copied limits, pending |
 | layout | the KLayout scripts that draw ring 1 and its picture |
