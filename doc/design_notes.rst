@@ -303,7 +303,9 @@ part of the run that the logic fixes, the supply ramp and clock start, the 4 clo
 zero-input samples of the offset window, costs 1,300 to 1,550 CPU-seconds at tt, at the slow corner in fast mode and
 at the fast corner in fast mode. A run of 30 CPU-minutes therefore leaves room for about six samples after the offset
 window, fewer than a DC level and a tone need, and the 30 CPU-minutes budgeted are not reached: a run costs 1,964 to
-2,358 CPU-seconds.
+2,358 CPU-seconds. Two levers on the cost of a sample are not tried yet: fewer devices in the sampler and
+OR14 (the sampler's 22 latches are about a third of the channel's devices), and latch storage nodes that a looser
+chgtol would still see, each to be settled by the tenfold comparison of Latches flipped by long solver steps.
 
 The bench keeps that part and follows it with one DC level and a tone that rises from it, 37 clock periods after the
 first clock edge against 79:
