@@ -87,48 +87,6 @@ def test_ring_phase_rejects_missing_node_and_range():
         measure.ring_phase(time, flat, [2e-6], VDD / 2)
 
 
-# interval widths
-
-def ring_crossing_times(widths, period=2e-6, periods=6, start=0.3e-6):
-    boundaries = np.concatenate(([0.0], np.cumsum(widths)[:-1])) / np.sum(widths)
-    return start + period * (np.arange(periods)[:, None] + boundaries).ravel()
-
-
-def test_interval_widths_known_answer_in_both_orders():
-    widths = np.ones(measure.LEVELS)
-    widths[2] = 1.6
-    widths[9] = 0.4
-    for order in (widths, widths[::-1]):
-        times = ring_crossing_times(order)
-        times = np.append(times, times[0] + 6 * 2e-6)
-        assert measure.interval_widths(times) == pytest.approx(order, abs=1e-9)
-
-
-def test_interval_widths_follow_the_first_crossing():
-    widths = np.ones(measure.LEVELS)
-    widths[2] = 1.6
-    widths[9] = 0.4
-    times = ring_crossing_times(widths, periods=7)[3:3 + 5 * measure.LEVELS + 1]
-    assert measure.interval_widths(times) == pytest.approx(np.roll(widths, -3), abs=1e-9)
-
-
-def test_interval_widths_reject_partial_periods_and_bad_times():
-    times = ring_crossing_times(np.ones(measure.LEVELS), periods=3)
-    with pytest.raises(MeasureError):
-        measure.interval_widths(times)
-    with pytest.raises(MeasureError):
-        measure.interval_widths(times[:measure.LEVELS])
-    whole = times[:2 * measure.LEVELS + 1]
-    with pytest.raises(MeasureError):
-        measure.interval_widths(np.delete(whole, 5))
-    broken = whole.copy()
-    broken[7] = np.nan
-    with pytest.raises(MeasureError):
-        measure.interval_widths(broken)
-    with pytest.raises(MeasureError):
-        measure.interval_widths(whole[::-1])
-
-
 # start time
 
 def settling_edges(settle_time, period=1e-6, count=60):

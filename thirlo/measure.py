@@ -159,20 +159,6 @@ def ring_phase(time, nodes, at_times, threshold):
     return np.interp(when, times, phase)
 
 
-def interval_widths(times):
-    """Width of each window c (crossing c to c + 1) in levels, averaged over whole periods.
-
-    times are the crossings of whole periods in ring order, LEVELS * periods + 1 of them,
-    and window 0 starts at the first.
-    """
-    crossings = _time_axis(times, "crossing times")
-    periods, rest = divmod(crossings.size - 1, LEVELS)
-    if periods < 1 or rest:
-        raise MeasureError(f"interval widths need {LEVELS} crossings a whole period and one more, not {crossings.size}")
-    gaps = np.diff(crossings).reshape(periods, LEVELS)
-    return gaps.sum(axis=0) / (crossings[-1] - crossings[0]) * LEVELS
-
-
 def leakage_fit(error, remainder_step, nuisance=(), minimum=8):
     """First-stage leakage: minus the slope of error (code less ring 1's own advance, a sample each) on the first
     difference of ring 1's own phase remainder, fitted with a constant and any nuisance regressors.
