@@ -50,9 +50,9 @@ kit's sg13_lv devices and cap_cmim, and the logic is synthesisable SystemVerilog
 Ring 1 is drawn, and its extracted figures are in doc/layout.rst (Ring 1 layout). Every figure below comes from the
 schematic, from the signoff run of signoff/thirlo.toml in one whole CI run (`bash .ci/run` on a clean clone of commit
 3226e47 with an empty HOME, shared/ beside it), which ended SIGNOFF OPEN for both configurations. This commit differs
-from it only in documents, the pending reasons, the cost table's column name and an unused measurement function
-taken out. Analysis times are ngspice's own
-(`rusage all`), with the machine's eight cores busy; the cost of every run is under Running it.
+from it only in documents, the pending reasons, the cost table's column name and an unused measurement function taken
+out. Analysis times are ngspice's own (`rusage all`), with the machine's eight cores busy; the cost of every run is
+under Running it.
 
 The channel bench (benches/channel.sp) runs the whole IP with the logic's own dither: a supply ramp, 4 clock periods
 before reset, the 20 zero-input samples of the logic's offset window, 5 samples at -0.6 of full scale, and a band-edge
