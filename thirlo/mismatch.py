@@ -14,7 +14,7 @@ FIGURES = {
     "tuning": ["inl_pct", "eps", "advance_lo", "advance_hi"] + [f"width_{c}" for c in range(measure.LEVELS)],
     "first_stage": ["words_bad", "pulses_missing", "pulses_spurious", "width_error_max", "width_deviation_max",
                     "level_slip_max", "boundaries_reached"],
-    "channel": ["dc_error_pct", "tone_error_pct", "start_us", "power_uw", "ring2_residual"],
+    "channel": ["dc_error_pct", "tone_error_pct", "start_us", "power_uw", "ring2_residual", "leakage"],
 }
 ERRORS = (KeyError, ValueError, OSError, channel.ChannelError, first_stage.FirstStageError, logic.LogicError,
           measure.MeasureError, rawfile.RawFileError, tuning.TuningError)
