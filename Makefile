@@ -49,14 +49,21 @@ crossed: logic
 	  signoff sim signoff/thirlo.toml $$bench --corner fast --at temp=-20; \
 	done
 
-# three fixed seeds of the kit's mismatch models; doc/mismatch.rst is made from the runs
-mismatch: logic
+# three fixed seeds of the kit's mismatch models at each corner. Given several corners, signoff sim put the samples
+# at tt alone, so each corner has its own call; the nominal run it adds is left out by collect. A failed run is
+# recorded, not fatal.
+mismatch: logic layout
 	rm -rf build/mismatch
-	for corner in tt slow fast; do for bench in tuning first_stage; do \
-	  signoff sim signoff/thirlo.toml $$bench --corner $$corner --samples 3 --at fast=0,1; \
-	  python3 -m thirlo.mismatch collect $$bench || exit 1; done; done
-	signoff sim signoff/thirlo.toml channel --corner tt --samples 3 --at fast=0,1
-	python3 -m thirlo.mismatch collect channel
+	for corner in tt slow fast; do \
+	  signoff sim signoff/thirlo.toml tuning first_stage ring2 --corner $$corner --samples 3 --at fast=0,1 \
+	    --out build/mismatch/$$corner > build/mismatch.$$corner.log 2>&1; \
+	done; true
+	-signoff sim signoff/thirlo.toml channel --corner tt --samples 3 --at fast=0,1 --out build/mismatch/channel \
+	  > build/mismatch.channel.log 2>&1
+	for bench in tuning first_stage ring2; do \
+	  python3 -m thirlo.mismatch collect $$bench build/mismatch/tt build/mismatch/slow build/mismatch/fast || exit 1; \
+	done
+	python3 -m thirlo.mismatch collect channel build/mismatch/channel
 	python3 -m thirlo.mismatch table doc/mismatch.rst
 
 # the configurations run side by side, each into its own log, printed when all have ended. The drawn blocks'

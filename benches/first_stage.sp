@@ -17,9 +17,9 @@ first_stage: bias, ring 1, buffers, detector, errext, sampler and clkbuf at both
 * change to the circuit moves ring 1's phase from start-up on (rewiring errext's resets moved it by 5.5 levels), and
 * boundaries_reached falls until both are set again.
 .param boundary_samples={16*fast}
-.param boundary_level=-0.6375
+.param boundary_level=-0.3985
 .param boundary_input={boundary_level*fullscale}
-.param tphase={-13.9n*fast}
+.param tphase={-10.1n*fast}
 
 .param tcount={tclock+(settle+0.5)*ts}
 .param first_input={boundary_input*fast-fullscale*(1-fast)}

@@ -866,7 +866,7 @@ periods of clock, and a run cost 8.3 to 11.8 CPU-minutes. It now runs as follows
    * - fast
      - 1.75 us
      - 2.125 us
-     - 16 at -0.6375 of full scale (Boundary samples), then 2 after a step to +FS
+     - 16 at -0.3985 of full scale (Boundary samples), then 2 after a step to +FS
 
 Ring 1 follows a step of its input within about a sample but lags a ramp by about a sample. Over a ramp of 4 samples
 its advance at the fast corner in fast mode rose only from 4.8 to 7.2 levels, against 9.4 at +FS in the tuning bench,
@@ -891,14 +891,15 @@ Boundary samples
 ----------------
 
 latch_r can race CLKB only when CLKA comes within about 1 ns of a window boundary, and 12 samples of a ramp did so in
-under one sample a run. In fast mode the bench holds the input at -0.6375 of full scale for 16 samples, where ring 1
-advances 5.00 levels a sample at the fast corner. 5 is prime to 14, so 14 successive samples lie in 14 different
+under one sample a run. In fast mode the bench holds the input at -0.3985 of full scale for 16 samples, where the
+extracted ring 1 advances 5.00 levels a sample at the fast corner (-0.6375 on the schematic ring, Ring 1's extracted
+netlist in the benches). 5 is prime to 14, so 14 successive samples lie in 14 different
 levels, and with the advance within 0.005 level of 5 their distances from the boundaries stay within 0.1 level once
 the clock's phase is set. The first two samples follow the input step (advances of 5.49 and 5.25 levels) and are
-not relied on. At the fast corner in fast mode CLKA came within 0.071 level of every boundary with no bad word,
+not relied on. At the fast corner in fast mode CLKA came within 0.070 level of every boundary with no bad word,
 missing or spurious pulse.
 
-The level and the phase were set from two runs at -0.62 and -0.66 of full scale, which advanced 5.025 and 4.94 levels
+On the schematic ring the level and the phase were set from two runs at -0.62 and -0.66 of full scale, which advanced 5.025 and 4.94 levels
 a sample. Ring 1's phase at each CLKA edge was interpolated between them, the level was chosen to keep it level, and
 the clock was shifted by -13.9 ns (tphase) to centre the distances on the boundaries. No short record reaches every
 boundary from an unknown phase: each sample lies in one of 70 cells 0.2 level wide, so that needs at least 70
@@ -924,3 +925,106 @@ width error to be as white as the quantization error that it follows.
 
 In a copy of the bench with each odd level's latch_r reset from T[k+2] in place of T[k+3], at the fast corner in fast
 mode, every count stayed 0 while the figure rose to 0.457 level (worst width error 0.830).
+
+Power over its limits at zero input
+-----------------------------------
+
+Taken at zero input after start-up, the channel at tt drew 15.58 uW in slow mode and 50.80 uW in fast mode (CI run
+of commit 3226e47), over the specification's 15 and 50 uW. Ring 2's bias leg and PMOS bias diode, four units each so
+that PB carried the whole diode current (Ring 2's PMOS gate line lagged the dac in fast mode), drew the difference.
+They are back at two units each, so PB carries half the diode current, as the starve units do. The ring 2 bench with
+two units, schematic, `signoff sim signoff/thirlo.toml ring2` at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mode
+     - Fit residual, four units
+     - Fit residual, two units
+     - Dither spill, two units
+   * - tt
+     - slow
+     - 0.057
+     - 0.067
+     - 0.083
+   * - tt
+     - fast
+     - 0.062
+     - 0.087
+     - 0.104
+   * - slow
+     - slow
+     - 0.048
+     - 0.064
+     - 0.022
+   * - slow
+     - fast
+     - 0.057
+     - 0.078
+     - 0.069
+   * - fast
+     - slow
+     - 0.042
+     - 0.058
+     - 0.091
+   * - fast
+     - fast
+     - 0.075
+     - 0.098
+     - 0.136
+
+The channel at tt, with ring 1 extracted, then drew 14.97 uW in slow mode and 48.88 uW in fast mode, and left ring 2
+0.110 and 0.109 level rms against the measurement's 0.15 (`signoff sim signoff/thirlo.toml channel --corner tt`).
+Slow mode is within 0.03 uW of the specification's limit, so any added current there will miss it.
+
+Ring 1's extracted netlist in the benches
+-----------------------------------------
+
+signoff/thirlo.toml simulates ring 1's extracted netlist in every bench, from its layout, and ring 1's estimated wire
+loads are left out with its schematic. The extracted ring runs 7 to 10% slower than the schematic (Ring 1 layout).
+
+In the first-stage bench at the fast corner in slow mode the 4 checked samples then held 27 ordered crossings, one
+short of the two ring periods that an ordered record needs, and the run gave no figure. The ring ran in order from
+1.5 us. Its phase is now numbered from its crossings over 3 clock periods before the first checked edge as well.
+
+In fast mode the boundary level of -0.6375 of full scale advanced 4.52 levels a sample, and CLKA reached 3
+boundaries. The extracted ring's tuning curve at the fast corner in fast mode (3.79, 5.82 and 7.94 levels at -FS, 0
+and +FS, Ring 1 layout) puts 5.00 at -0.3985 of full scale. A run there advanced 4.95 to 5.05 levels a sample and
+reached 13 boundaries. On that run's own ring record a clock 3.8 ns later brings CLKA within 0.069 level of all 14,
+so tphase is now -10.1 ns.
+
+The planted circuit fault was ring 1's input diode drawn with two units. With ring 1 extracted, signoff/thirlo.toml
+no longer simulates that schematic, so the slip could only fail LVS in signoff/ring1.toml. The same slip is now
+planted in ring 2, where it takes ring 2's advance to 15.0 levels at tt in slow mode against the specification's 12
+(ring2_advance_high).
+
+At the fast corner in slow mode the channel's start-up figure is 19.6 us against the specification's 20 us, though
+ring 1 runs in order from 1.6 us and ring 2 from 4.8 us. Ring 2's own advance, its measured advance less the fitted
+pulse and dither terms, scatters by about 0.12 level rms a sample there. The four-sample means from 6.5 us lie at 2.87
+to 3.25 levels, and the last that strays 5% from the median of the record's end (3.12) ends at 19.6 us. The tone
+error there is 4.9975% of full scale against 5%, 3.36% on the schematic ring.
+
+Mismatch runs
+-------------
+
+doc/mismatch.rst records three seeds of the kit's mismatch models for the tuning, first-stage and ring 2 benches at
+every corner in both modes, and for the channel at tt. What the seeds miss:
+
+- Channel at tt, seed 2: ring 2's advance fitted the measured pulse and dither to 0.158 and 0.173 level rms (slow and
+  fast mode), over the measurement's 0.15, so the run gave no figure. The ring 2 bench with the same seed left 0.059
+  and 0.086. The cause is not traced.
+- Channel at tt, seed 3, fast mode: leakage +0.292 against ncf_leakage's 0.29, with ring 2's pulse gain unknown to
+  the logic's fixed rho g_d.
+- Channel at tt, seed 1, slow mode: 15.25 uW against power_slow's 15 uW, which the specification holds at the typical
+  corner without mismatch.
+- Ring 2's rho over the seeds is 2.51 to 2.95 against the logic's fixed 2.73, and its pulse gain 2.98 to 5.89.
+- The tuning nonlinearity over the seeds is 0.145 to 0.822%, as at the corners.
+
+The runs were made with the target's `signoff sim` commands, split by bench and run side by side with the machine's
+cores shared by up to 17 simulations. Six fast-mode first-stage samples (seeds 1 and 2 at each corner) stopped at
+signoff's 30-minute time-out. The bench now allows 60 minutes, and those samples were run again.
+
+Every first-stage sample of every seed is clean, with width deviations of 0.009 to 0.086 level. With mismatch the
+boundary samples reach 0 to 3 boundaries at the fast corner, because each seed moves ring 1's phase at the boundary
+samples; first_stage_boundaries holds at the fast corner without mismatch.

@@ -216,3 +216,13 @@ and removed one group of extracted wiring capacitors:
 
 The wiring on the stage sources raises the nonlinearity in both modes. The node wiring lowers it in slow mode and
 raises it in fast mode. Each diagnostic run took 9.2 to 12.9 CPU-minutes.
+
+Planted layout fault
+--------------------
+
+tests/faults/ring1_switch_source_via.patch leaves out the via from each NMOS switch's source to its Metal3 riser, so
+the switch sources float. signoff/ring1.toml's fault check plants it in a copy, redraws the ring and runs LVS, which
+finds 32 nets in the layout against 25 in the schematic (`signoff run signoff/ring1.toml --only faults`, 10 s).
+
+In signoff/thirlo.toml ring 1 is its extracted netlist in the tuning, first-stage, channel and fast-change benches,
+which signoff extracts from build/gds/ring1.gds at the start of each run.

@@ -208,3 +208,11 @@ def test_missing_raw_file_fails(tmp_path):
     (tmp_path / "run.log").write_text("window 2e-6 5e-6\n")
     with pytest.raises(rawfile.RawFileError):
         first_stage.analyse(str(tmp_path), VDD)
+
+
+def test_slow_ring_is_numbered_from_crossings_before_the_window():
+    time, clka, pulse, words, ring, edges = record(advance=3.9, samples=8)
+    figures = first_stage.check(time, clka, pulse, words, ring, VDD / 2, edges[4] - 1e-9, edges[8] + 1e-9)
+    assert figures["samples"] == 4
+    assert figures["words_bad"] == 0
+    assert figures["pulses_missing"] == 0

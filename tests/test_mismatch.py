@@ -37,9 +37,9 @@ def test_settings_refuse_a_deck_without_mismatch_models(tmp_path):
 
 def test_failed_run_is_recorded_and_tabled(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
-    folder = tmp_path / "build/signoff/thirlo.sim.first_stage/spec/first_stage/tt_fast_0_sample_1"
+    folder = tmp_path / "runs/spec/first_stage/tt_fast_0_sample_1"
     deck(folder, ".lib cornerMOSlv.lib mos_tt_mismatch\n.option seed=1 \n.param vdd=1.2\n")
-    mismatch.collect("first_stage")
+    mismatch.collect("first_stage", ["runs"])
     mismatch.table("mismatch.rst")
     text = (tmp_path / "mismatch.rst").read_text()
     assert "failed:" in text
@@ -49,7 +49,7 @@ def test_failed_run_is_recorded_and_tabled(tmp_path, monkeypatch):
 def test_no_runs_fail(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     with pytest.raises(mismatch.MismatchError):
-        mismatch.collect("tuning")
+        mismatch.collect("tuning", ["runs"])
 
 
 def test_usage():

@@ -19,6 +19,11 @@ PULSE_DELAY = 5e-9
 # CLKA this close to a boundary, in levels, counts as reaching it; latch_r can race CLKB only within about 1 ns
 BOUNDARY_REACH = 0.1
 
+# ring 1's phase is numbered from its crossings over this many clock periods before the first checked edge as well.
+# The extracted ring at the fast corner makes 3.9 levels a sample at -FS in slow mode, so the 4 checked samples
+# alone hold fewer than the two ring periods that an ordered record needs.
+LEAD = 3
+
 
 class FirstStageError(Exception):
     pass
@@ -58,7 +63,7 @@ def check(time, clka, pulse, words, ring, threshold, start, stop):
         raise FirstStageError(f"only {edges.size} CLKA edges between {start:.4g} s and {stop:.4g} s")
     period = float(np.median(np.diff(edges)))
 
-    inside = (axis >= start - period) & (axis <= stop + period)
+    inside = (axis >= start - LEAD * period) & (axis <= stop + period)
     crossings, phase = measure.ring_crossings(axis[inside], [np.asarray(node)[inside] for node in ring], threshold,
                                               tail=True)
     if crossings[0] > edges[0] or crossings[-1] < edges[-1]:

@@ -4,20 +4,21 @@ import os
 import re
 import sys
 
-from thirlo import channel, first_stage, logic, measure, rawfile, tuning
+from thirlo import channel, first_stage, logic, measure, rawfile, ring2, tuning
 
 RECORDS = "build/mismatch"
-SIMULATIONS = "build/signoff/thirlo.sim.{bench}/spec/{bench}"
 
 # the figures kept for each bench, in table order
 FIGURES = {
     "tuning": ["inl_pct", "eps", "advance_lo", "advance_hi"] + [f"width_{c}" for c in range(measure.LEVELS)],
     "first_stage": ["words_bad", "pulses_missing", "pulses_spurious", "width_error_max", "width_deviation_max",
                     "level_slip_max", "boundaries_reached"],
+    "ring2": ["advance_min", "advance_max", "pulse_gain", "dither_step", "rho", "fit_residual", "pulse_spill",
+              "dither_spill"],
     "channel": ["dc_error_pct", "tone_error_pct", "start_us", "power_uw", "ring2_residual", "leakage"],
 }
 ERRORS = (KeyError, ValueError, OSError, channel.ChannelError, first_stage.FirstStageError, logic.LogicError,
-          measure.MeasureError, rawfile.RawFileError, tuning.TuningError)
+          measure.MeasureError, rawfile.RawFileError, ring2.Ring2Error, tuning.TuningError)
 
 
 class MismatchError(Exception):
@@ -44,14 +45,18 @@ def figures_of(bench, folder, vdd, fast):
         return tuning.measure(folder)
     if bench == "first_stage":
         return first_stage.analyse(folder, vdd)
+    if bench == "ring2":
+        return ring2.measure_folder(folder)
     if bench == "channel":
         return channel.analyse(folder, vdd, fast)
     raise MismatchError(f"no measurement for bench {bench}")
 
 
-def collect(bench):
-    """Append each mismatch run of the last simulation of bench to its record, a failure as its message."""
-    folders = sorted(glob.glob(os.path.join(SIMULATIONS.format(bench=bench), "*_sample_*")))
+def collect(bench, simulations):
+    """Append each mismatch run of bench in the signoff sim output folders to its record, a failure as its
+    message. The nominal run that signoff sim makes beside the samples is left out."""
+    folders = sorted(folder for simulation in simulations
+                     for folder in glob.glob(os.path.join(simulation, "spec", bench, "*_sample_*")))
     if not folders:
         raise MismatchError(f"no mismatch runs of {bench}")
     os.makedirs(RECORDS, exist_ok=True)
@@ -74,8 +79,9 @@ def collect(bench):
 def table(path):
     """Write the records as reStructuredText tables, one a bench."""
     lines = ["Mismatch runs", "=============", "",
-             "Made by `make mismatch` (thirlo/mismatch.py) from fixed-seed mismatch runs of the schematic, with the",
-             "kit's mismatch models at each corner. A failed run shows its message in place of figures.", ""]
+             "Made by `make mismatch` (thirlo/mismatch.py) from fixed-seed runs with the kit's mismatch models at",
+             "each corner, on ring 1's extracted netlist and the other blocks' schematics. A failed run shows its",
+             "message in place of figures.", ""]
     for bench, names in FIGURES.items():
         path_in = os.path.join(RECORDS, f"{bench}.csv")
         if not os.path.exists(path_in):
@@ -97,12 +103,12 @@ def table(path):
 
 def main(arguments):
     try:
-        if len(arguments) == 2 and arguments[0] == "collect":
-            collect(arguments[1])
+        if len(arguments) >= 3 and arguments[0] == "collect":
+            collect(arguments[1], arguments[2:])
         elif len(arguments) == 2 and arguments[0] == "table":
             table(arguments[1])
         else:
-            raise MismatchError("usage: python3 -m thirlo.mismatch collect BENCH | table PATH")
+            raise MismatchError("usage: python3 -m thirlo.mismatch collect BENCH FOLDER... | table PATH")
     except (MismatchError, OSError) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1

@@ -47,12 +47,10 @@ kit's sg13_lv devices and cap_cmim, and the logic is synthesisable SystemVerilog
 
 ## Results
 
-Ring 1 is drawn, and its extracted figures are in doc/layout.rst (Ring 1 layout). Every figure below comes from the
-schematic, from the signoff run of signoff/thirlo.toml in one whole CI run (`bash .ci/run` on a clean clone of commit
-3226e47 with an empty HOME, shared/ beside it), which ended SIGNOFF OPEN for both configurations. This commit differs
-from it only in documents, the pending reasons, the cost table's column name and an unused measurement function taken
-out. Analysis times are ngspice's own (`rusage all`), with the machine's eight cores busy; the cost of every run is
-under Running it.
+Ring 1 is drawn (doc/layout.rst, Ring 1 layout; ring1.area_um2 is 8272 um2), and every bench of
+signoff/thirlo.toml simulates its extracted netlist with the other blocks' schematics. The figures below come from
+`signoff sim` runs of this commit's decks and cells with the machine's cores shared: the channel at each corner,
+and the first-stage, tuning and ring 2 benches from the nominal runs that `make mismatch` makes beside its samples.
 
 The channel bench (benches/channel.sp) runs the whole IP with the logic's own dither: a supply ramp, 4 clock periods
 before reset, the 20 zero-input samples of the logic's offset window, 5 samples at -0.6 of full scale, and a band-edge
@@ -66,38 +64,38 @@ inverted), with its standard error in brackets. Power is taken at zero input aft
 figure while a first-stage count is not zero, or while ring 2's advance does not fit the measured pulse and dither
 within 0.15 level rms.
 
-| corner | mode | dc_error_pct | tone_error_pct | start_us | power_uw | ring 2 residual | leakage | analysis time (s) |
-|---|---|---|---|---|---|---|---|---|
-| tt | slow | 0.69 | 3.92 | 7.6 | 15.58 | 0.093 | +0.00 (0.15) | 2401 |
-| tt | fast | 0.81 | 3.92 | 2.2 | 50.80 | 0.102 | +0.09 (0.05) | 2378 |
-| slow | slow | 0.84 | 3.80 | 5.6 | 11.88 | 0.110 | +0.05 (0.13) | 2650 |
-| slow | fast | 1.86 | 1.44 | 2.2 | 40.60 | 0.085 | +0.11 (0.19) | 2486 |
-| fast | slow | 0.08 | 3.36 | 9.6 | 21.23 | 0.115 | -0.31 (0.14) | 2133 |
-| fast | fast | 0.48 | 1.98 | 2.2 | 64.04 | 0.121 | -0.20 (0.09) | 2105 |
+| corner | mode | dc_error_pct | tone_error_pct | start_us | power_uw | ring 2 residual | leakage |
+|---|---|---|---|---|---|---|---|
+| tt | slow | 1.54 | 2.08 | 11.6 | 14.97 | 0.110 | +0.06 (0.12) |
+| tt | fast | 0.18 | 2.05 | 2.2 | 48.88 | 0.109 | +0.06 (0.10) |
+| slow | slow | 0.56 | 2.78 | 5.6 | 11.39 | 0.090 | -0.01 (0.11) |
+| slow | fast | 0.34 | 3.46 | 2.2 | 38.72 | 0.096 | +0.52 (0.11) |
+| fast | slow | 0.77 | 4.9975 | 19.6 | 20.46 | 0.122 | +0.05 (0.16) |
+| fast | fast | 1.15 | 2.63 | 5.7 | 61.40 | 0.142 | -0.10 (0.08) |
 
-The function, DC and start-up rows are met at every corner in both modes. Both power rows are missed at tt: 15.58 uW
-in slow mode and 50.80 uW in fast mode. The 79-period bench of commit d2e5f8b took power over its two levels and a
-tone from the trough, whose mean input was negative, and gave 15.29 and 49.96 uW; at zero input the rings run faster.
-Ring 2's bias leg and PMOS bias diode, four units each so that ring 2's PMOS gate line follows the dac within a
-fast-mode sample, cost 0.66 uW more in slow mode than two units each (design notes, Ring 2's PMOS gate line lagged the
-dac in fast mode). ncf_leakage is met everywhere except at the fast corner in slow mode (-0.31 against 0.29); the logic's fixed
-rho g_d of 4.58 stands against ring 2's pulse gains of 2.99 to 5.38 until the dither correlator is built.
+The function, DC and start-up rows are met at every corner in both modes, and both power rows at tt. Three figures sit at
+their limits. Slow-mode power is 0.03 uW under the specification's 15 uW. At the fast corner in slow mode the tone
+error is 0.0025% of full scale under its 5%, and start-up 0.4 us under its 20 us; there ring 1 runs in order from
+1.6 us and ring 2 from 4.8 us, and the start-up figure is where the four-sample mean of ring 2's own advance, whose
+fit residual is 0.12 level rms, last strays 5% from the median of the record's end (design notes, Ring 1's extracted
+netlist in the benches). ncf_leakage is met except at the slow corner in fast mode, +0.52 against 0.29, where ring
+2's pulse gain is 3.05 against the logic's fixed rho g_d of 4.58, until the dither correlator sets it.
 
 The first-stage bench (benches/first_stage.sp) runs bias, ring 1, buffers, detector, errext, sampler and clkbuf, and
 checks every sample against ring 1's own phase. In slow mode it counts 4 samples from 5.5 us, 2 at -FS and 2 after a
-step to +FS. In fast mode it counts 16 samples at -0.6375 of full scale, where CLKA comes within 0.1 level of each of
+step to +FS. In fast mode it counts 16 samples at -0.3985 of full scale, where CLKA comes within 0.1 level of each of
 ring 1's 14 boundaries at the fast corner, then 2 after a step to +FS (design notes, Boundary samples). The width
 deviation is the largest departure of a pulse's width error from the record's mean width error, which the row
 first_stage_width holds within 0.12 level.
 
-| corner | mode | samples | bad words | missing pulses | spurious pulses | worst width error | width deviation | worst level slip | boundaries reached | analysis time (s) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | slow | 4 | 0 | 0 | 0 | 0.022 | 0.021 | 0.108 | 2 | 379 |
-| tt | fast | 18 | 0 | 0 | 0 | 0.173 | 0.066 | 0.231 | 3 | 985 |
-| slow | slow | 4 | 0 | 0 | 0 | 0.084 | 0.027 | 0.000 | 1 | 483 |
-| slow | fast | 18 | 0 | 0 | 0 | 0.274 | 0.079 | 0.316 | 3 | 1090 |
-| fast | slow | 4 | 0 | 0 | 0 | 0.024 | 0.013 | 0.000 | 2 | 340 |
-| fast | fast | 18 | 0 | 0 | 0 | 0.112 | 0.050 | 0.203 | 14 | 941 |
+| corner | mode | samples | bad words | missing pulses | spurious pulses | worst width error | width deviation | worst level slip | boundaries reached |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | slow | 4 | 0 | 0 | 0 | 0.015 | 0.017 | 0.169 | 0 |
+| tt | fast | 18 | 0 | 0 | 0 | 0.164 | 0.055 | 0.271 | 1 |
+| slow | slow | 4 | 0 | 0 | 0 | 0.078 | 0.027 | 0.000 | 1 |
+| slow | fast | 18 | 0 | 0 | 0 | 0.259 | 0.064 | 0.287 | 3 |
+| fast | slow | 4 | 0 | 0 | 0 | 0.028 | 0.013 | 0.000 | 0 |
+| fast | fast | 18 | 0 | 0 | 0 | 0.101 | 0.041 | 0.031 | 14 |
 
 Supply power of the first stage's blocks at tt (uW), from the 12-sample first-stage bench of commit d2e5f8b, which
 gave them; the bench no longer measures them. The bias block's supply carries ring 1's diode current:
@@ -111,43 +109,46 @@ Ring 2 and the dac under known pulses and dither (benches/ring2.sp):
 
 | corner | mode | a2 | pulse gain | g_d | rho | fit residual | width spread | advance min, max |
 |---|---|---|---|---|---|---|---|---|
-| tt | slow | 3.13 | 5.38 | 1.99 | 2.71 | 0.057 | 0.089 | 3.42, 7.57 |
-| tt | fast | 3.00 | 4.03 | 1.54 | 2.62 | 0.062 | 0.001 | 3.33, 6.59 |
-| slow | slow | 3.14 | 4.61 | 1.65 | 2.80 | 0.048 | 0.066 | 3.21, 6.76 |
-| slow | fast | 2.73 | 2.99 | 1.16 | 2.58 | 0.057 | 0.026 | 2.92, 5.39 |
-| fast | slow | 2.92 | 5.19 | 1.98 | 2.62 | 0.042 | 0.108 | 3.27, 7.42 |
-| fast | fast | 2.74 | 4.50 | 1.63 | 2.76 | 0.075 | 0.004 | 3.13, 6.63 |
+| tt | slow | 3.13 | 5.34 | 1.98 | 2.69 | 0.067 | 0.091 | 3.44, 7.58 |
+| tt | fast | 3.00 | 4.00 | 1.51 | 2.65 | 0.087 | 0.000 | 3.32, 6.59 |
+| slow | slow | 3.14 | 4.61 | 1.64 | 2.81 | 0.064 | 0.067 | 3.21, 6.77 |
+| slow | fast | 2.73 | 3.01 | 1.15 | 2.62 | 0.078 | 0.024 | 2.92, 5.47 |
+| fast | slow | 2.92 | 5.22 | 1.97 | 2.66 | 0.058 | 0.111 | 3.27, 7.49 |
+| fast | fast | 2.74 | 4.48 | 1.61 | 2.79 | 0.098 | 0.005 | 3.16, 6.67 |
 
 The logic holds a2 = 3.07, g_d = 1.68 and rho = 2.73 for both modes until the dither correlator is built.
 
 Ring 1 tuning (bench tuning), slow mode / fast mode, with the product's buffer on every node, each loaded by the
 detector gates' inputs that it drives, and the spread of its 14 interval widths in levels:
 
-| corner | advance at -FS | advance at +FS | advance at zero | tuning nonlinearity (% of span) | curvature eps | interval width spread | analysis time (s) |
-|---|---|---|---|---|---|---|---|
-| tt | 4.61 / 4.65 | 9.16 / 9.34 | 6.87 / 7.01 | 0.154 / 0.159 | +0.016 / -0.014 | 0.121 / 0.116 | 135 / 139 |
-| slow | 4.83 / 4.41 | 9.27 / 8.20 | 7.08 / 6.35 | 0.423 / 0.737 | -0.040 / -0.065 | 0.120 / 0.078 | 130 / 134 |
-| fast | 4.23 / 4.19 | 8.28 / 8.75 | 6.24 / 6.42 | 0.174 / 0.627 | +0.016 / +0.065 | 0.115 / 0.088 | 125 / 123 |
+| corner | advance at -FS | advance at +FS | advance at zero | tuning nonlinearity (% of span) | curvature eps | interval width spread |
+|---|---|---|---|---|---|---|
+| tt | 4.24 / 4.29 | 8.43 / 8.59 | 6.32 / 6.46 | 0.172 / 0.253 | +0.018 / -0.023 | 0.132 / 0.116 |
+| slow | 4.51 / 4.08 | 8.62 / 7.55 | 6.59 / 5.86 | 0.467 / 0.818 | -0.044 / -0.072 | 0.125 / 0.079 |
+| fast | 3.80 / 3.79 | 7.46 / 7.94 | 5.61 / 5.82 | 0.206 / 0.633 | +0.019 / +0.065 | 0.136 / 0.093 |
 
-With a 2 fF load on each node in place of the buffers (CI run of commit d2e5f8b) the advances were 4% to 7% higher and
-the nonlinearity 0.148 / 0.140, 0.415 / 0.721 and 0.178 / 0.625% at tt, the slow and the fast corner (design notes,
+On the schematic with the same load the nonlinearity was 0.154 / 0.159, 0.423 / 0.737 and 0.174 / 0.627% at tt,
+the slow and the fast corner (CI run of commit 3226e47), and with 2 fF on each node in place of the buffers 0.148 /
+0.140, 0.415 / 0.721 and 0.178 / 0.625% (CI run of commit d2e5f8b, design notes,
 Tuning bench load). The tuning nonlinearity misses the specification's 0.1% at every corner. Its bend follows the
 supply against the switches' gate voltages and changes sign between the corners (design notes, Tuning nonlinearity
 above the specification's limit). doc/tuning.png shows the tuning curves at tt; `make plots` (thirlo/plots.py) makes
 it from the runs of the last signoff run.
 
-A change of FAST with the logic in reset (`make fast-change`, benches/fast_change.sp, at tt on the schematic of commit
-51489f8, before the later changes to ring 1, ring 2 and the dac) took the rings to their new speed within 5% in these times:
+A change of FAST with the logic in reset (`make fast-change`, benches/fast_change.sp, at tt with ring 1 extracted,
+`signoff sim` of this commit's deck) took the rings to within 5% of their new speed in these times:
 
 | change | ring 1 (us) | ring 2 (us) |
 |---|---|---|
-| slow to fast | 1.02 | 1.01 |
-| fast to slow | 0.92 | 1.79 |
+| slow to fast | 0.98 | 3.08 |
+| fast to slow | 0.93 | 1.15 |
 
 The bias bank's saturation margins at every locked and crossed corner are in doc/bias.rst (Bias bank), and the
-blocks' runs at the crossed corners in doc/crossed_corners.rst. `make mismatch` runs the tuning and first-stage
-benches with three fixed seeds of the kit's mismatch models at every corner and the channel with three at tt, and
-writes doc/mismatch.rst; it has not been run yet.
+blocks' runs at the crossed corners in doc/crossed_corners.rst. `make mismatch` runs the tuning, first-stage and
+ring 2 benches with three fixed seeds of the kit's mismatch models at every corner in both modes and the channel with
+three at tt, and writes doc/mismatch.rst from the runs of this commit. Every first-stage sample is clean. Seed 2 of the
+channel gave no figure, because ring 2's fit residual exceeded 0.15 level rms, and seed 3 missed ncf_leakage in fast
+mode by 0.002 (design notes, Mismatch runs).
 
 ## Running it
 
