@@ -3,11 +3,12 @@ Crossed corners
 
 The locked corners pair slow devices with a low supply and cold, and fast devices with a high supply and heat. The
 specification's ranges also allow the crossings below. Each block's shortest bench (ring2, tuning and first_stage)
-was run once at each of them in both modes, outside CI, on the schematic of commit 085234d, whose benches and cells
-are those of commit 3226e47. The first three crossings come from `make crossed`, which runs `signoff sim` at a locked
-corner with one setting changed. The passives crossings are copies of the run folders of the CI run of commit 3226e47
-with the kit's resistor and capacitor libraries set to the other extreme; a copy of one run folder left unchanged gave
-the CI run's figures to the last digit. The bias bank's margins at every crossing are in doc/bias.rst (Bias bank).
+was run once at each of them in both modes, outside CI, with ring 1's extracted netlist and the other blocks'
+schematics of commit e030ff8. The first three crossings are `signoff sim` runs at a locked corner with one setting
+changed, as `make crossed` makes them. The passives crossings are copies of the nominal run folders of `make
+mismatch` at the slow and the fast corner with the kit's resistor and capacitor libraries set to the other extreme,
+run again with ngspice and measured by the benches' own scripts. The bias bank's margins at every crossing are in
+doc/bias.rst (Bias bank), from the schematic of commit 085234d.
 
 .. list-table::
    :header-rows: 1
@@ -41,44 +42,44 @@ Ring 2 bench (benches/ring2.sp), slow mode / fast mode. The specification's adva
      - Fit residual (levels rms)
      - Dither spill
    * - ff, 85 C, 1.08 V
-     - 3.98 / 3.87
-     - 8.93 / 7.78
-     - 6.17 / 4.94
-     - 2.34 / 1.83
-     - 0.050 / 0.081
-     - 0.08 / 0.13
+     - 3.98 / 3.88
+     - 8.95 / 7.81
+     - 6.22 / 4.93
+     - 2.32 / 1.80
+     - 0.064 / 0.110
+     - 0.09 / 0.16
    * - ss, 85 C, 1.08 V
-     - 3.56 / 3.16
-     - 7.43 / 5.82
+     - 3.57 / 3.16
+     - 7.47 / 5.86
      - 4.78 / 3.21
-     - 1.84 / 1.24
-     - 0.044 / 0.063
-     - 0.06 / 0.08
+     - 1.84 / 1.22
+     - 0.066 / 0.091
+     - 0.08 / 0.10
    * - ff, -20 C, 1.32 V
-     - 3.16 / 3.27
-     - 7.66 / 6.98
-     - 5.79 / 4.70
-     - 2.06 / 1.72
-     - 0.065 / 0.077
-     - 0.04 / 0.11
+     - 3.18 / 3.26
+     - 7.72 / 7.00
+     - 5.80 / 4.78
+     - 2.04 / 1.70
+     - 0.071 / 0.106
+     - 0.04 / 0.16
    * - ss, -20 C, 1.08 V, res and cap bcs
-     - 3.81 / 3.51
-     - 8.10 / 6.39
-     - 5.40 / 3.48
-     - 1.97 / 1.37
-     - 0.064 / 0.054
-     - 0.01 / 0.06
+     - 3.82 / 3.47
+     - 8.16 / 6.42
+     - 5.44 / 3.44
+     - 1.95 / 1.36
+     - 0.074 / 0.080
+     - -0.01 / 0.06
    * - ff, 85 C, 1.32 V, res and cap wcs
-     - 2.76 / 2.65
-     - 6.36 / 5.68
-     - 4.44 / 3.81
-     - 1.69 / 1.38
-     - 0.037 / 0.065
-     - 0.06 / 0.11
+     - 2.78 / 2.64
+     - 6.32 / 5.71
+     - 4.44 / 3.79
+     - 1.67 / 1.37
+     - 0.043 / 0.087
+     - 0.07 / 0.12
 
-The advance stays inside the window at every crossing. With ring 2's four-unit bias leg the fit residual is at most
-0.081 levels, where the one-unit leg gave 0.150 at ff, 85 C and 1.08 V in fast mode. The pulse gain spans 3.21 to 6.17
-over the crossings, wider than the locked corners' 2.99 to 5.38, which the dither correlator must follow.
+The advance stays inside the window at every crossing. With the two-unit bias leg the fit residual is at most 0.110
+level rms, at ff, 85 C and 1.08 V in fast mode. The pulse gain spans 3.21 to 6.22 over the crossings, wider than the
+locked corners' 3.01 to 5.34, which the dither correlator must follow.
 
 Ring 1 tuning
 -------------
@@ -96,49 +97,49 @@ nonlinearity limit is 0.1% of span.
      - eps
      - Interval width spread
    * - ff, 85 C, 1.08 V
-     - 5.28 / 5.45
-     - 10.62 / 11.31
-     - 0.312 / 0.184
-     - +0.032 / +0.013
-     - 0.129 / 0.154
+     - 4.77 / 4.96
+     - 9.63 / 10.27
+     - 0.341 / 0.087
+     - +0.036 / +0.003
+     - 0.144 / 0.152
    * - ss, 85 C, 1.08 V
-     - 4.86 / 4.67
-     - 9.54 / 8.81
-     - 0.143 / 0.872
-     - -0.014 / -0.082
-     - 0.133 / 0.100
+     - 4.51 / 4.32
+     - 8.87 / 8.10
+     - 0.178 / 0.967
+     - -0.017 / -0.089
+     - 0.139 / 0.098
    * - ff, -20 C, 1.32 V
-     - 4.50 / 4.45
-     - 8.80 / 9.10
-     - 0.075 / 0.441
-     - +0.006 / +0.045
-     - 0.119 / 0.087
+     - 4.07 / 4.05
+     - 7.98 / 8.31
+     - 0.102 / 0.424
+     - +0.009 / +0.042
+     - 0.138 / 0.091
    * - ss, -20 C, 1.08 V, res and cap bcs
-     - 5.87 / 5.40
-     - 11.29 / 10.11
-     - 0.380 / 0.687
-     - -0.036 / -0.061
-     - 0.126 / 0.097
+     - 5.39 / 4.92
+     - 10.34 / 9.13
+     - 0.431 / 0.779
+     - -0.041 / -0.069
+     - 0.131 / 0.094
    * - ff, 85 C, 1.32 V, res and cap wcs
-     - 3.52 / 3.47
-     - 6.88 / 7.21
-     - 0.164 / 0.536
-     - +0.015 / +0.056
-     - 0.115 / 0.076
+     - no figure / 3.19
+     - no figure / 6.65
+     - no figure / 0.546
+     - no figure / +0.056
+     - no figure / 0.082
 
-The advance stays inside 2 to 12 levels at every crossing, with the least margin at ff, 85 C and 1.08 V in fast mode
-(11.31 at +FS) and with bcs passives at the slow corner in slow mode (11.29): the smaller swing at 1.08 V and the
-smaller cap_cmim both speed ring 1 up. The nonlinearity misses 0.1% at every crossing but ff, -20 C, 1.32 V in slow
-mode (0.075%); the worst is 0.872% at ss, 85 C, 1.08 V in fast mode, above the locked corners' worst of 0.737%. The
-tuning bench's margin figures put the reference cascode 54 and 83 mV into triode at ff, 85 C and 1.08 V, as
-bias_margin on signoff/pending records for the fast corner.
+The advance stays inside 2 to 12 levels at every crossing, with the least margin with bcs passives at the slow corner
+in slow mode (10.34 at +FS). The nonlinearity misses 0.1% at every crossing but ff, 85 C, 1.08 V in fast mode
+(0.087%); the worst is 0.967% at ss, 85 C, 1.08 V in fast mode, above the locked corners' worst of 0.818%. At ff,
+85 C, 1.32 V with wcs passives in slow mode the bench gave no figure: ring 1 runs slowest there (3.19 levels a
+sample at -FS in fast mode), and the bench's first level, sized for the locked corners, held 1.14 ring periods,
+fewer than the 1.2 that the measurement needs. The short bench's levels are not lengthened for it.
 
 First stage
 -----------
 
 First-stage bench (benches/first_stage.sp): 4 samples in slow mode, 18 in fast mode, whose 16 boundary samples are
 set for the fast corner and reach fewer boundaries elsewhere. Width deviation is the largest departure of a pulse's
-width error from the record's mean (the specification's SNDR rows give it 0.12 level, first_stage_width).
+width error from the record's mean (first_stage_width allows 0.12 level).
 
 .. list-table::
    :header-rows: 1
@@ -148,40 +149,37 @@ width error from the record's mean (the specification's SNDR rows give it 0.12 l
      - Result
    * - ff, 85 C, 1.08 V
      - slow
-     - no bad word, missing or spurious pulse; width error 0.025, deviation 0.021 levels
+     - no bad word, missing or spurious pulse; width error 0.032, deviation 0.020 levels
    * - ff, 85 C, 1.08 V
      - fast
-     - no bad word, missing or spurious pulse; width error 0.184, deviation 0.078, level slip 0.253 levels
+     - no bad word, missing or spurious pulse; width error 0.163, deviation 0.058, level slip 0.226 levels
    * - ss, 85 C, 1.08 V
      - slow
-     - no bad word, missing or spurious pulse; width error 0.084, deviation 0.029 levels
+     - no bad word, missing or spurious pulse; width error 0.078, deviation 0.026 levels
    * - ss, 85 C, 1.08 V
      - fast
-     - no bad word, missing or spurious pulse; width error 0.303, deviation 0.097, level slip 0.316 levels
+     - no bad word, missing or spurious pulse; width error 0.285, deviation 0.075, level slip 0.273 levels
    * - ff, -20 C, 1.32 V
      - slow
-     - no bad word, missing or spurious pulse; width error 0.040, deviation 0.015 levels
+     - no bad word, missing or spurious pulse; width error 0.045, deviation 0.013 levels
    * - ff, -20 C, 1.32 V
      - fast
-     - no bad word, missing or spurious pulse; width error 0.081, deviation 0.041 levels
+     - no bad word, missing or spurious pulse; width error 0.073, deviation 0.034, level slip 0.204 levels
    * - ss, -20 C, 1.08 V, res and cap bcs
      - slow
-     - no bad word, missing or spurious pulse; width error 0.104, deviation 0.031 levels
+     - no bad word, missing or spurious pulse; width error 0.098, deviation 0.029 levels
    * - ss, -20 C, 1.08 V, res and cap bcs
      - fast
-     - no bad word, missing or spurious pulse; width error 0.320, deviation 0.092, level slip 0.259 levels
+     - no bad word, missing or spurious pulse; width error 0.297, deviation 0.071, level slip 0.165 levels
    * - ff, 85 C, 1.32 V, res and cap wcs
      - slow
-     - no figure: ring 1 sat at its balance point, every node at one voltage, until 4.4 us and ran in order from
-       5.0 us, so the 4-sample record from 5.5 us held 23 ordered crossings, fewer than the two periods the check
-       needs
+     - no bad word, missing or spurious pulse; width error 0.044, deviation 0.017 levels
    * - ff, 85 C, 1.32 V, res and cap wcs
      - fast
-     - no bad word, missing or spurious pulse; width error 0.086, deviation 0.041 levels
+     - no bad word, missing or spurious pulse; width error 0.077, deviation 0.032, level slip 0.140 levels
 
-Every counted sample is clean, and every width deviation is inside first_stage_width's 0.12 level, the largest 0.097
-at ss, 85 C and 1.08 V in fast mode. The one failure is ring 1's start at ff, 85 C, 1.32 V with wcs passives in slow
-mode: it holds at its DC balance point for about 2.8 us after the supply, the start-up hazard that the 7 um PMOS bias
-diode made worse (design notes, Ring 1 held at its balance point at the fast corner), and the shortened bench leaves
-it too short a record to judge. It is not mended; it stands on signoff/pending (crossed_corners). The channel was not
-run at any crossing.
+Every counted sample is clean, and every width deviation is inside first_stage_width's 0.12 level, the largest 0.075
+at ss, 85 C and 1.08 V in fast mode. At ff, 85 C, 1.32 V with wcs passives in slow mode the schematic run of commit
+085234d gave no figure, because ring 1 held at its DC balance point until 4.4 us and the 4-sample record held too few
+ordered crossings. With the extracted ring and ring 1's phase numbered from 3 clock periods before the first checked
+edge, that case is clean. The channel was not run at any crossing.

@@ -320,8 +320,9 @@ Review of the corners work
      - In fast mode ring 2's advance fitted the measured pulse and dither only to 0.164 level rms at tt and 0.173 at
        the fast corner, against the channel measurement's 0.15. Ring 2's PMOS gate line PB, driven by a quarter of
        the diode current, lagged each dither change by about 40 ns, so part of a dither bit acted in the next sample.
-     - Ring 2's bias leg and PMOS bias diode are four units each (design notes, Ring 2's PMOS gate line lagged the dac
-       in fast mode).
+     - Ring 2's bias leg and PMOS bias diode went to four units each, and back to two when the power rows were missed
+       (design notes, Ring 2's PMOS gate line lagged the dac in fast mode; Power over its limits at zero input). The
+       channel's residual is 0.090 to 0.142 over the corners, and seed 2 of three mismatch seeds at tt exceeds 0.15.
      - ring 2 bench at every corner in both modes (fit residual, spill); channel bench (residue check)
 
 Review of the error path and run time

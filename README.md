@@ -49,8 +49,10 @@ kit's sg13_lv devices and cap_cmim, and the logic is synthesisable SystemVerilog
 
 Ring 1 is drawn (doc/layout.rst, Ring 1 layout; ring1.area_um2 is 8272 um2), and every bench of
 signoff/thirlo.toml simulates its extracted netlist with the other blocks' schematics. The figures below come from
-`signoff sim` runs of this commit's decks and cells with the machine's cores shared: the channel at each corner,
-and the first-stage, tuning and ring 2 benches from the nominal runs that `make mismatch` makes beside its samples.
+`signoff sim` runs of the decks and cells of commit e030ff8 with the machine's cores shared: the channel at each
+corner, and the first-stage, tuning and ring 2 benches from the nominal runs that `make mismatch` makes beside its
+samples. The whole CI run of commit e030ff8 (Running it) gave the same figures. This commit differs from it only in
+documents and pending reasons.
 
 The channel bench (benches/channel.sp) runs the whole IP with the logic's own dither: a supply ramp, 4 clock periods
 before reset, the 20 zero-input samples of the logic's offset window, 5 samples at -0.6 of full scale, and a band-edge
@@ -73,7 +75,7 @@ within 0.15 level rms.
 | fast | slow | 0.77 | 4.9975 | 19.6 | 20.46 | 0.122 | +0.05 (0.16) |
 | fast | fast | 1.15 | 2.63 | 5.7 | 61.40 | 0.142 | -0.10 (0.08) |
 
-The function, DC and start-up rows are met at every corner in both modes, and both power rows at tt. Three figures sit at
+The function, DC and start-up rows are met at every corner in both modes, and both power rows at tt. Three figures lie close to
 their limits. Slow-mode power is 0.03 uW under the specification's 15 uW. At the fast corner in slow mode the tone
 error is 0.0025% of full scale under its 5%, and start-up 0.4 us under its 20 us; there ring 1 runs in order from
 1.6 us and ring 2 from 4.8 us, and the start-up figure is where the four-sample mean of ring 2's own advance, whose
@@ -136,7 +138,7 @@ above the specification's limit). doc/tuning.png shows the tuning curves at tt; 
 it from the runs of the last signoff run.
 
 A change of FAST with the logic in reset (`make fast-change`, benches/fast_change.sp, at tt with ring 1 extracted,
-`signoff sim` of this commit's deck) took the rings to within 5% of their new speed in these times:
+`signoff sim` of the deck of commit e030ff8) took the rings to within 5% of their new speed in these times:
 
 | change | ring 1 (us) | ring 2 (us) |
 |---|---|---|
@@ -146,7 +148,7 @@ A change of FAST with the logic in reset (`make fast-change`, benches/fast_chang
 The bias bank's saturation margins at every locked and crossed corner are in doc/bias.rst (Bias bank), and the
 blocks' runs at the crossed corners in doc/crossed_corners.rst. `make mismatch` runs the tuning, first-stage and
 ring 2 benches with three fixed seeds of the kit's mismatch models at every corner in both modes and the channel with
-three at tt, and writes doc/mismatch.rst from the runs of this commit. Every first-stage sample is clean. Seed 2 of the
+three at tt, and writes doc/mismatch.rst, made from the runs of commit e030ff8. Every first-stage sample is clean. Seed 2 of the
 channel gave no figure, because ring 2's fit residual exceeded 0.15 level rms, and seed 3 missed ncf_leakage in fast
 mode by 0.002 (design notes, Mismatch runs).
 
@@ -168,28 +170,31 @@ The tests that CI runs (the pytest suite, then `signoff run` on every configurat
 item is on the pending list, signoff/pending, which .ci/run prints. make check runs the two configurations side by
 side, signoff/ring1.toml at low priority, and .ci/run prints make check's elapsed and CPU time.
 
-On this 8-core machine the whole of CI (`bash .ci/run` on a clean clone of commit 3226e47, empty HOME, nothing else
-running) took 51 minutes, of which make check took 3,043 s elapsed and 21,871 s (365 minutes) of CPU. The
-specification runs of signoff/thirlo.toml took 2,780 s and its planted fault's six tuning runs 247 s after them.
-signoff/ring1.toml ran beside it and ended within that time. The commit d2e5f8b before the benches were cut took 113
+On this 8-core machine the whole of CI (`bash .ci/run` on a clean clone of commit e030ff8, empty HOME, shared/
+beside it, nothing else running) took 46 minutes and exited 0, with SIGNOFF OPEN for both configurations. make check
+took 2,781 s elapsed and 20,138 s (336 minutes) of CPU. pytest gave 161 passed. The specification runs of
+signoff/thirlo.toml took 2,581 s and its planted fault's six ring 2 runs 180 s after them; signoff/ring1.toml ran
+beside it at low priority (drc, lvs, pex and its planted layout fault passed) and ended within that time. Every figure
+of that run equals the `signoff sim` figure given above. The commit d2e5f8b before the benches were cut took 113
 minutes. Each run's analysis time and transient timepoints, from ngspice's `rusage all` in that run (`make costs`
 prints them for the last signoff run), in seconds / timepoints:
 
 | bench | record | tt, slow | tt, fast | slow, slow | slow, fast | fast, slow | fast, fast | budget (s) |
 |---|---|---|---|---|---|---|---|---|
-| channel | 37 clock periods | 2401 / 67,070 | 2378 / 66,199 | 2650 / 71,400 | 2486 / 66,901 | 2133 / 60,825 | 2105 / 60,158 | 1800 |
-| first_stage | 4 (slow mode) or 18 (fast mode) samples | 379 / 12,703 | 985 / 31,732 | 483 / 14,503 | 1090 / 32,156 | 340 / 11,384 | 941 / 29,211 | 360 |
-| tuning | 9 levels of 1.35 to 1.5 periods | 135 / 22,802 | 139 / 23,726 | 130 / 22,359 | 134 / 22,901 | 125 / 21,388 | 123 / 21,634 | 120 |
-| ring2 | known pulses and dither | 143 / 24,730 | 142 / 23,387 | 151 / 25,587 | 139 / 24,489 | 136 / 23,844 | 129 / 22,523 | 240 |
-| tuning, planted fault | as tuning | 240 / 42,049 | 244 / 42,538 | 236 / 39,649 | 214 / 37,849 | 222 / 38,668 | 215 / 37,948 | |
-| tuning, extracted ring 1 | as tuning | 2416 / 20,981 | 2420 / 22,069 | 2411 / 20,752 | 2416 / 21,208 | 2393 / 19,862 | 1277 / 19,726 | |
+| channel | 37 clock periods | 2253 / 66,832 | 2156 / 64,634 | 2468 / 70,040 | 2304 / 66,732 | 2008 / 60,077 | 2000 / 58,718 | 1800 |
+| first_stage | 4 (slow mode) or 18 (fast mode) samples | 433 / 13,580 | 1004 / 32,161 | 507 / 14,944 | 1097 / 33,344 | 346 / 12,230 | 843 / 29,753 | 360 |
+| tuning | 9 levels of 1.35 to 1.5 periods | 122 / 20,981 | 122 / 22,069 | 106 / 20,752 | 131 / 21,208 | 119 / 19,862 | 112 / 19,726 | 120 |
+| ring2 | known pulses and dither | 126 / 24,721 | 97 / 23,465 | 135 / 25,622 | 117 / 24,582 | 84 / 23,835 | 73 / 22,542 | 240 |
+| ring2, planted fault | as ring2 | 165 / 29,440 | 143 / 26,254 | 177 / 31,317 | 144 / 27,655 | 161 / 27,449 | 140 / 24,747 | |
+| tuning, signoff/ring1.toml | as tuning | 2333 / 20,981 | 2321 / 22,069 | 2303 / 20,752 | 2336 / 21,208 | 1325 / 19,862 | 2292 / 19,726 | |
 
 ngspice's analysis time is elapsed time. Every run of signoff/thirlo.toml had a core of its own, so there it is the
-run's CPU time; the extracted ring's runs at low priority waited for cores, and their timepoints, fewer than the
-schematic's, give their cost. The ring 2 bench is the only one within its budget. The channel's supply ramp, 4 periods
-before reset and the logic's 20-sample offset window alone take 1,300 to 1,550 s, the fast-mode first-stage runs
-spend about 16,000 timepoints on their boundary samples, and the tuning runs are 3 to 19 s over; the design notes
-(Channel run time, Shortened first-stage bench, Tuning bench run time) say what was tried.
+run's CPU time. signoff/ring1.toml's runs, at low priority, waited for cores; they simulate the same netlist as
+signoff/thirlo.toml's tuning runs, with the same timepoints. The ring 2 bench is within its budget, and three of the
+six tuning runs are. The channel's supply ramp, 4 periods before reset and the logic's 20-sample offset window alone
+take 1,300 to 1,550 s, the fast-mode first-stage runs spend about 16,000 timepoints on their boundary samples, and the
+tuning runs are up to 11 s over; the design notes (Channel run time, Shortened first-stage bench, Tuning bench run
+time) say what was tried.
 
 Single benches at tt: `make channel`, `make first-stage`, `make ring2`, `make tuning` and `make fast-change`. `make
 crossed` runs the benches at the crossed corners and `make mismatch` the fixed-seed mismatch runs. `make layout` draws
@@ -206,4 +211,4 @@ ring 1 (build/gds/ring1.gds), and `signoff run signoff/ring1.toml` judges it.
 | tests | pytest; tests/cases for own inputs, tests/faults for deliberate-bug patches |
 | signoff | thirlo.toml, ring1.toml, the copied limits, pending |
 | layout | the KLayout scripts that draw ring 1 and its picture |
-| doc | design review table, design notes, ring 1 layout, bias bank margins, crossed corners, tuning and layout plots |
+| doc | design review table, design notes, ring 1 layout, bias bank margins, crossed corners, mismatch runs (made by `make mismatch`), tuning and layout plots |
