@@ -54,10 +54,10 @@ crossed: logic
 # recorded, not fatal.
 mismatch: logic layout
 	rm -rf build/mismatch
-	for corner in tt slow fast; do \
+	-for corner in tt slow fast; do \
 	  signoff sim signoff/thirlo.toml tuning first_stage ring2 --corner $$corner --samples 3 --at fast=0,1 \
 	    --out build/mismatch/$$corner > build/mismatch.$$corner.log 2>&1; \
-	done; true
+	done
 	-signoff sim signoff/thirlo.toml channel --corner tt --samples 3 --at fast=0,1 --out build/mismatch/channel \
 	  > build/mismatch.channel.log 2>&1
 	for bench in tuning first_stage ring2; do \

@@ -7,7 +7,7 @@ Xdiode2 IN IN VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.6
 Xdiode3 IN IN VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * pmos starve bias, half the diode current
-Xbias_leg0 PB IN VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ two units, so PB settles within half a fast-mode sample at the power row's current
+Xbias_leg0 PB IN VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ two units: four settle PB faster after a pulse but miss the power rows
 Xbias_leg1 PB IN VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xbias_diode0 PB PB VDD VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ two units, small for the same reason as the diode
 Xbias_diode1 PB PB VDD VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
