@@ -90,7 +90,10 @@ module thirlo_logic #(
     logic signed [15:0] gain_dither;
     logic signed [15:0] advance_ring2;
     logic [23:0]        gain_inverse;
+    logic [15:0]        gain_pulse;
 
+    // pulse gain, ring-2 levels a clock period of pulse, q10
+    assign gain_pulse = 16'((RHO * GAIN_DITHER + 512) >> 10);
     assign gain_dither = 16'(GAIN_DITHER);
     assign advance_ring2 = 16'(ADVANCE_RING2);
     assign gain_inverse = 24'(GAIN_INVERSE_RESET);
