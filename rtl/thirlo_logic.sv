@@ -3,14 +3,19 @@
 // reset is asynchronous, active low; every register runs on the falling
 // clock edge because PH1 and PH2 change a few ns after the rising edge
 module thirlo_logic #(
-    parameter int RHO = 2793,             // pulse to dither step ratio, q10
-    parameter int GAIN_DITHER = 1720,     // g_d, ring-2 levels, q10
-    parameter int ADVANCE_RING2 = 3144,   // a2, ring-2 levels, q10
+    // starting values of the calibration, ring-2 levels in q10
+    parameter int GAIN_PULSE = 4691,      // pulse gain a clock period of pulse
+    parameter int GAIN_DITHER = 1720,     // g_d
+    parameter int ADVANCE_RING2 = 3144,   // a2
     parameter logic [14:0] SEED = 15'h2b47,
     // y(n) needs e1(n - 1), whose smoothed a1 reaches back to d1(n - 3); d1(1) compares the first level
     // with the reset value, so y is valid from sample 5, which output_next holds before falling edge 8
     parameter int SKIP = 7,
-    parameter int OFFSET_HALF = 8         // triangular window of 2 OFFSET_HALF - 1 samples, a power of two
+    parameter int OFFSET_HALF = 8,        // triangular window of 2 OFFSET_HALF - 1 samples, a power of two
+    // the loops adapt from CALIBRATION_START to CALIBRATION_END falling edges after reset, then the pulse gain
+    // is divided out, so gain_pulse is final 65,536 edges after reset
+    parameter int CALIBRATION_START = 64,
+    parameter int CALIBRATION_END = 65536 - 32
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -30,8 +35,12 @@ module thirlo_logic #(
     localparam int WEIGHT_WIDTH = $clog2(OFFSET_HALF) + 1;
     localparam logic signed [OFFSET_WIDTH:0] OFFSET_ROUNDING = 1 << (OFFSET_SHIFT - 1);
     localparam longint GAIN_INVERSE_RESET =
-        ((64'd1 << (INVERSE_FRACTION + 2 * FRACTION)) + (RHO * GAIN_DITHER) / 2)
-        / (RHO * GAIN_DITHER);
+        ((64'd1 << (INVERSE_FRACTION + FRACTION)) + GAIN_PULSE / 2) / GAIN_PULSE;
+    // loop registers carry extra fraction bits below the values they give
+    localparam int EXTRA = 16;
+    localparam int STEP_FIRST = $clog2(CALIBRATION_START);
+    localparam int STEP_LAST = 15;
+    localparam int AVERAGE_SHIFT = 3;
 
     if (OFFSET_HALF < 2 || (OFFSET_HALF & (OFFSET_HALF - 1)) != 0)
         $error("OFFSET_HALF must be a power of two");
@@ -84,19 +93,31 @@ module thirlo_logic #(
     logic        bad_previous;
     logic [1:0]  dither_history;
 
-    // calibration values
-    // held as constants until the correlator writes them; yosys turns a register
-    // that is only ever reset into an unknown
-    logic signed [15:0] gain_dither;
-    logic signed [15:0] advance_ring2;
-    logic [23:0]        gain_inverse;
-    logic [15:0]        gain_pulse;
+    // calibration
+    logic signed [15+EXTRA:0] gain_dither_fine;
+    logic signed [15+EXTRA:0] advance_ring2_fine;
+    logic signed [15+EXTRA:0] spill_fine;
+    logic [20+EXTRA:0]        gain_inverse_fine;
+    logic signed [15:0]       gain_dither;
+    logic signed [15:0]       advance_ring2;
+    logic signed [15:0]       spill;
+    logic [20:0]              gain_inverse;
+    logic [15:0]              gain_pulse;
+    logic [16:0]              edge_count;
+    logic                     calibrating;
+    logic [3:0]               step;
+    logic                     three_previous;
+    logic                     three_earlier;
+    logic signed [15:0]       width_previous;
 
-    // pulse gain, ring-2 levels a clock period of pulse, q10
-    assign gain_pulse = 16'((RHO * GAIN_DITHER + 512) >> 10);
-    assign gain_dither = 16'(GAIN_DITHER);
-    assign advance_ring2 = 16'(ADVANCE_RING2);
-    assign gain_inverse = 24'(GAIN_INVERSE_RESET);
+    // reciprocal of the final pulse gain, one quotient bit an edge
+    logic [4:0]  divide_count;
+    logic [20:0] remainder;
+
+    assign gain_dither = gain_dither_fine[15+EXTRA:EXTRA];
+    assign advance_ring2 = advance_ring2_fine[15+EXTRA:EXTRA];
+    assign spill = spill_fine[15+EXTRA:EXTRA];
+    assign gain_inverse = gain_inverse_fine[20+EXTRA:EXTRA];
 
     // noise cancellation
     logic signed [15:0] error_estimate;
@@ -132,9 +153,17 @@ module thirlo_logic #(
     // n - 2 is d1(n-2) + e1(n-2) - e1(n-3), registered at edge n + 1
     logic [5:0]         advance1_smoothed;
     logic signed [17:0] residue;
-    logic signed [63:0] product;
-    logic signed [63:0] scaled;
+    logic signed [24:0] residue_scaled;
+    logic signed [46:0] product;
+    logic signed [24:0] width_raw;
+    logic signed [31:0] spill_product;
+    logic signed [15:0] width_next;
     logic signed [15:0] error_next;
+    logic signed [17:0] output_highpass;
+    logic signed [1:0]  three_step;
+    logic signed [1:0]  three_step_previous;
+    logic signed [17:0] error_centred;
+    logic signed [17+AVERAGE_SHIFT:0] output_average;
     logic signed [17:0] output_next;
     logic               offset_ready;
     logic               offset_window;
@@ -153,14 +182,26 @@ module thirlo_logic #(
 
         residue = $signed({4'd0, advance2, 10'd0}) - 18'(advance_ring2)
                 - (dither_acting ? 18'(gain_dither) : 18'sd0);
-        // q10 residue times q2 advance times q20 inverse, back to q10
-        product = 64'(residue) * $signed({58'd0, advance1_smoothed})
-                * $signed({40'd0, gain_inverse});
-        scaled = (product + (64'sd1 <<< 21)) >>> 22;
-        error_next = (level_previous[0] ? 16'sd3072 : 16'sd2048) - 16'(scaled);
+        // q10 residue times q2 advance times q20 inverse, back to q10; the pulse before this one
+        // spills into the newest d2 and is taken out with the spill estimate
+        residue_scaled = 25'(residue) * $signed({19'd0, advance1_smoothed});
+        product = 47'(residue_scaled) * $signed({26'd0, gain_inverse});
+        width_raw = 25'((product + (47'sd1 <<< 21)) >>> 22);
+        spill_product = 32'(spill) * 32'(width_previous);
+        width_next = 16'(width_raw - 25'((spill_product + 32'sd512) >>> 10));
+        error_next = (level_previous[0] ? 16'sd3072 : 16'sd2048) - width_next;
 
         output_next = $signed({4'd0, advance1_delay1, 10'd0}) + 18'(error_next)
                     - 18'(error_estimate);
+
+        // correlator inputs. A pulse gain error leaks the width's first difference into the output,
+        // and the known 2 or 3 level part of the width is the regressor. The signal is taken out by an
+        // average of the output itself, because the smoothed d1 carries e1 and biases the correlation.
+        // The dither and a2 loops keep e1 uncorrelated with the dither and centred.
+        output_highpass = output_next - 18'(output_average >>> AVERAGE_SHIFT);
+        three_step = $signed({1'b0, level_previous[0]}) - $signed({1'b0, three_previous});
+        three_step_previous = $signed({1'b0, three_previous}) - $signed({1'b0, three_earlier});
+        error_centred = 18'(error_next) - 18'sd512;
 
         // weights 1, 2, .. OFFSET_HALF, .. 2, 1 sum to OFFSET_HALF squared. The window holds samples
         // SKIP - 2 to SKIP + 2 OFFSET_HALF - 4, and CODE starts with the next one after falling edge
@@ -193,6 +234,10 @@ module thirlo_logic #(
             bad_previous <= 1'b0;
             dither_history <= '0;
             error_estimate <= '0;
+            width_previous <= '0;
+            output_average <= '0;
+            three_previous <= 1'b0;
+            three_earlier <= 1'b0;
             sample_count <= '0;
             offset_sum <= '0;
             lfsr <= SEED;
@@ -222,6 +267,10 @@ module thirlo_logic #(
             bad_previous <= bad;
 
             error_estimate <= error_next;
+            width_previous <= width_next;
+            output_average <= output_average + (21'(output_next) - (output_average >>> AVERAGE_SHIFT));
+            three_previous <= level_previous[0];
+            three_earlier <= three_previous;
 
             if (!offset_ready)
                 sample_count <= sample_count + 1'b1;
@@ -237,6 +286,56 @@ module thirlo_logic #(
             else
                 code <= 16'(code_next);
             ovr <= bad_previous;
+        end
+    end
+
+    // step size 2^-step halves each time the calibration's age doubles
+    always_comb begin
+        step = 4'(STEP_FIRST);
+        for (int k = STEP_FIRST; k <= STEP_LAST; k++)
+            if (edge_count >= 17'(1 << k))
+                step = 4'(k);
+    end
+
+    // calibration registers are written only while calibrating or dividing, then hold
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            edge_count <= '0;
+            calibrating <= 1'b0;
+            gain_dither_fine <= (32'(GAIN_DITHER) <<< EXTRA);
+            advance_ring2_fine <= (32'(ADVANCE_RING2) <<< EXTRA);
+            spill_fine <= '0;
+            gain_inverse_fine <= (37'(GAIN_INVERSE_RESET) << EXTRA);
+            gain_pulse <= 16'(GAIN_PULSE);
+            divide_count <= '0;
+            remainder <= '0;
+        end else if (edge_count != 17'(CALIBRATION_END + 17)) begin
+            edge_count <= edge_count + 1'b1;
+            calibrating <= edge_count >= 17'(CALIBRATION_START - 1) && edge_count < 17'(CALIBRATION_END - 1);
+            if (calibrating && !bad && !bad_previous) begin
+                gain_inverse_fine <= 37'($signed({1'b0, gain_inverse_fine})
+                                   + ((48'(output_highpass) * 48'(three_step)) <<< (EXTRA + 9 - 32'(step))));
+                spill_fine <= spill_fine
+                            - 32'((48'(output_highpass) * 48'(three_step_previous)) <<< (EXTRA + 1 - 32'(step)));
+                gain_dither_fine <= gain_dither_fine
+                                  - 32'((48'(error_centred) * (dither_acting ? 48'sd1 : -48'sd1)) <<< (EXTRA - 32'(step)));
+                advance_ring2_fine <= advance_ring2_fine - 32'(48'(error_centred) <<< (EXTRA - 32'(step)));
+            end
+            // 2^30 / gain_inverse: the quotient is under 2^16, so the remainder starts at 2^14
+            if (edge_count == 17'(CALIBRATION_END)) begin
+                divide_count <= 5'd16;
+                remainder <= 21'(1 << 14);
+                gain_pulse <= '0;
+            end else if (divide_count != 0) begin
+                divide_count <= divide_count - 1'b1;
+                if ({remainder, 1'b0} >= {1'b0, gain_inverse}) begin
+                    remainder <= 21'({remainder, 1'b0} - {1'b0, gain_inverse});
+                    gain_pulse <= {gain_pulse[14:0], 1'b1};
+                end else begin
+                    remainder <= {remainder[19:0], 1'b0};
+                    gain_pulse <= {gain_pulse[14:0], 1'b0};
+                end
+            end
         end
     end
 
