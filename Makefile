@@ -2,11 +2,11 @@ LOGIC_SOURCES = rtl/thirlo_logic.sv
 CONFIGURATIONS = $(wildcard signoff/*.toml)
 SIGNED = $(filter-out %.limits.toml,$(CONFIGURATIONS))
 
-.PHONY: all logic logic-unit test channel tuning first-stage ring2 fast-change mismatch crossed signoff check costs plots layout layout-plot
+.PHONY: all logic logic-bench test channel tuning first-stage ring2 fast-change mismatch crossed signoff check costs plots layout layout-plot
 
 all: logic
 
-logic: build/logic/logic_unit_tb.vvp build/logic/replay.vvp build/logic/channel.inc
+logic: build/logic/replay.vvp build/logic/channel.inc
 
 build/logic/replay.vvp: $(LOGIC_SOURCES) tb/logged_logic.sv tb/replay.sv
 	mkdir -p build/logic
@@ -16,12 +16,10 @@ build/logic/replay.vvp: $(LOGIC_SOURCES) tb/logged_logic.sv tb/replay.sv
 build/logic/channel.inc: build/logic/replay.vvp thirlo/logic.py
 	python3 -m thirlo.logic $@
 
-build/logic/logic_unit_tb.vvp: $(LOGIC_SOURCES) tb/logic_unit_tb.sv
-	mkdir -p build/logic
-	iverilog -g2012 -s logic_unit_tb -o $@ $^
-
-logic-unit: build/logic/logic_unit_tb.vvp
-	vvp -n $<
+# the logic's self-checking bench and reset test, outside signoff
+logic-bench:
+	mkdir -p build/logic/bench
+	python3 -m thirlo.logic_bench build/logic/bench
 
 test: logic
 	python3 -m pytest -q tests

@@ -78,7 +78,7 @@ module logic_bench;
     bit loop_watched = 0;
 
     // whole-number steps, so the known answers below hold exactly in quantized words
-    thirlo_logic #(.RHO(2560), .GAIN_DITHER(2048), .ADVANCE_RING2(3584)) unit (
+    thirlo_logic #(.GAIN_PULSE(5120), .GAIN_DITHER(2048), .ADVANCE_RING2(3584), .CALIBRATION_START(32768)) unit (
         .clk(clk), .rst_n(rst_n), .ph1(ph1), .ph2(ph2),
         .code(code), .ovr(ovr), .dither(dither)
     );

@@ -20,16 +20,6 @@ def build_logic():
     assert result.returncode == 0, result.stdout + result.stderr
 
 
-def test_logic_unit_bench():
-    build_logic()
-    result = subprocess.run(["vvp", "-n", os.path.join(ROOT, "build/logic/logic_unit_tb.vvp")],
-                            capture_output=True, text=True, timeout=300)
-    output = result.stdout
-    assert "LOGIC UNIT PASS" in output, output
-    assert re.search(r"^failures = 0$", output, re.M), output
-    assert re.search(r"^reset_unknowns = 0$", output, re.M), output
-
-
 def lfsr_bits(count):
     state = SEED
     bits = []
