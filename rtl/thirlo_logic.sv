@@ -163,6 +163,9 @@ module thirlo_logic #(
     logic signed [1:0]  three_step;
     logic signed [1:0]  three_step_previous;
     logic signed [17:0] error_centred;
+    logic signed [17:0] pulse_update;
+    logic signed [17:0] spill_update;
+    logic signed [17:0] dither_update;
     logic signed [17+AVERAGE_SHIFT:0] output_average;
     logic signed [17:0] output_next;
     logic               offset_ready;
@@ -202,6 +205,10 @@ module thirlo_logic #(
         three_step = $signed({1'b0, level_previous[0]}) - $signed({1'b0, three_previous});
         three_step_previous = $signed({1'b0, three_previous}) - $signed({1'b0, three_earlier});
         error_centred = 18'(error_next) - 18'sd512;
+        pulse_update = three_step[1] ? -output_highpass : (three_step[0] ? output_highpass : 18'sd0);
+        spill_update = three_step_previous[1] ? -output_highpass
+                     : (three_step_previous[0] ? output_highpass : 18'sd0);
+        dither_update = dither_acting ? error_centred : -error_centred;
 
         // weights 1, 2, .. OFFSET_HALF, .. 2, 1 sum to OFFSET_HALF squared. The window holds samples
         // SKIP - 2 to SKIP + 2 OFFSET_HALF - 4, and CODE starts with the next one after falling edge
@@ -238,8 +245,6 @@ module thirlo_logic #(
             output_average <= '0;
             three_previous <= 1'b0;
             three_earlier <= 1'b0;
-            sample_count <= '0;
-            offset_sum <= '0;
             lfsr <= SEED;
             dither <= 1'b0;
             code <= '0;
@@ -272,10 +277,6 @@ module thirlo_logic #(
             three_previous <= level_previous[0];
             three_earlier <= three_previous;
 
-            if (!offset_ready)
-                sample_count <= sample_count + 1'b1;
-            if (offset_window)
-                offset_sum <= offset_sum + output_next * $signed({1'b0, offset_weight});
 
             if (!offset_ready)
                 code <= '0;
@@ -297,9 +298,24 @@ module thirlo_logic #(
                 step = 4'(k);
     end
 
-    // calibration registers are written only while calibrating or dividing, then hold
-    always_ff @(negedge clk or negedge rst_n) begin
+    // the offset and calibration registers run on a clock that stops once both are final. The enable
+    // is held while the clock is low, so the gated clock has no glitch.
+    logic setup_enable;
+    logic setup_enable_held;
+    logic setup_clock;
+
+    assign setup_enable = edge_count != 17'(CALIBRATION_END + 17);
+
+    always_latch
+        if (clk)
+            setup_enable_held <= setup_enable;
+
+    assign setup_clock = clk | !setup_enable_held;
+
+    always_ff @(negedge setup_clock or negedge rst_n) begin
         if (!rst_n) begin
+            sample_count <= '0;
+            offset_sum <= '0;
             edge_count <= '0;
             calibrating <= 1'b0;
             gain_dither_fine <= (32'(GAIN_DITHER) <<< EXTRA);
@@ -309,17 +325,20 @@ module thirlo_logic #(
             gain_pulse <= 16'(GAIN_PULSE);
             divide_count <= '0;
             remainder <= '0;
-        end else if (edge_count != 17'(CALIBRATION_END + 17)) begin
+        end else begin
+            if (!offset_ready)
+                sample_count <= sample_count + 1'b1;
+            if (offset_window)
+                offset_sum <= offset_sum + output_next * $signed({1'b0, offset_weight});
+
             edge_count <= edge_count + 1'b1;
             calibrating <= edge_count >= 17'(CALIBRATION_START - 1) && edge_count < 17'(CALIBRATION_END - 1);
             if (calibrating && !bad && !bad_previous) begin
                 gain_inverse_fine <= 37'($signed({1'b0, gain_inverse_fine})
-                                   + ((48'(output_highpass) * 48'(three_step)) <<< (EXTRA + 9 - 32'(step))));
-                spill_fine <= spill_fine
-                            - 32'((48'(output_highpass) * 48'(three_step_previous)) <<< (EXTRA + 1 - 32'(step)));
-                gain_dither_fine <= gain_dither_fine
-                                  - 32'((48'(error_centred) * (dither_acting ? 48'sd1 : -48'sd1)) <<< (EXTRA - 32'(step)));
-                advance_ring2_fine <= advance_ring2_fine - 32'(48'(error_centred) <<< (EXTRA - 32'(step)));
+                                   + (38'(pulse_update) <<< (EXTRA + 9 - 32'(step))));
+                spill_fine <= spill_fine - 32'(38'(spill_update) <<< (EXTRA + 1 - 32'(step)));
+                gain_dither_fine <= gain_dither_fine - 32'(38'(dither_update) <<< (EXTRA - 32'(step)));
+                advance_ring2_fine <= advance_ring2_fine - 32'(38'(error_centred) <<< (EXTRA - 32'(step)));
             end
             // 2^30 / gain_inverse: the quotient is under 2^16, so the remainder starts at 2^14
             if (edge_count == 17'(CALIBRATION_END)) begin
