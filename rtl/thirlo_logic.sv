@@ -91,6 +91,7 @@ module thirlo_logic #(
     logic        dither_acting;
     logic        bad;
     logic        bad_previous;
+    logic        ring2_bad;
     logic [1:0]  dither_history;
 
     // calibration
@@ -156,6 +157,7 @@ module thirlo_logic #(
     logic signed [46:0] product;
     logic signed [24:0] width_raw;
     logic signed [31:0] spill_product;
+    logic signed [24:0] width_wide;
     logic signed [15:0] width_next;
     logic signed [15:0] error_next;
     logic signed [17:0] output_highpass;
@@ -169,6 +171,7 @@ module thirlo_logic #(
     logic signed [17:0] pulse_update;
     logic signed [17:0] spill_update;
     logic signed [17:0] dither_update;
+    logic               error_in_range;
     logic signed [17+AVERAGE_SHIFT:0] output_average;
     logic signed [17:0] output_next;
     logic               offset_ready;
@@ -194,7 +197,13 @@ module thirlo_logic #(
         product = 47'(residue_scaled) * $signed({26'd0, gain_inverse});
         width_raw = 25'((product + (47'sd1 <<< 21)) >>> 22);
         spill_product = 32'(spill) * 32'(width_previous);
-        width_next = 16'(width_raw - 25'((spill_product + 32'sd512) >>> 10));
+        width_wide = width_raw - 25'((spill_product + 32'sd512) >>> 10);
+        if (width_wide > 25'sd32767)
+            width_next = 16'sd32767;
+        else if (width_wide < -25'sd32768)
+            width_next = -16'sd32768;
+        else
+            width_next = 16'(width_wide);
         error_next = (level_previous[0] ? 16'sd3072 : 16'sd2048) - width_next;
 
         output_next = $signed({4'd0, advance1_delay1, 10'd0}) + 18'(error_next)
@@ -217,6 +226,9 @@ module thirlo_logic #(
         pulse_update = 18'((25'(three_filtered) * 25'(output_filtered)) >>> 3);
         spill_update = 18'((25'(three_filtered_previous) * 25'(output_filtered)) >>> 3);
         dither_update = dither_acting ? error_centred : -error_centred;
+        // an e1 estimate this far outside its level means aliased words, which must not steer the loops;
+        // ring 2's quantization alone moves it by up to about a level
+        error_in_range = error_next > -16'sd2048 && error_next < 16'sd3072;
 
         // weights 1, 2, .. OFFSET_HALF, .. 2, 1 sum to OFFSET_HALF squared. The window holds samples
         // SKIP - 2 to SKIP + 2 OFFSET_HALF - 4, and CODE starts with the next one after falling edge
@@ -246,6 +258,7 @@ module thirlo_logic #(
             advance2 <= '0;
             dither_acting <= 1'b0;
             bad <= 1'b0;
+            ring2_bad <= 1'b0;
             bad_previous <= 1'b0;
             dither_history <= '0;
             error_estimate <= '0;
@@ -279,6 +292,8 @@ module thirlo_logic #(
             // launched three falling edges ago, retimed on CLKA, acting over the newest d2
             dither_acting <= dither_history[1];
             bad <= !level_valid || advance1_next < 4'd2 || advance1_next > 4'd12;
+            // ring 2 aliases outside the same window, and its words would mislead the calibration
+            ring2_bad <= !state_valid || advance2_next < 4'd2 || advance2_next > 4'd12;
             bad_previous <= bad;
 
             error_estimate <= error_next;
@@ -345,7 +360,7 @@ module thirlo_logic #(
 
             edge_count <= edge_count + 1'b1;
             calibrating <= edge_count >= 17'(CALIBRATION_START - 1) && edge_count < 17'(CALIBRATION_END - 1);
-            if (calibrating && !bad && !bad_previous) begin
+            if (calibrating && !bad && !bad_previous && !ring2_bad && error_in_range) begin
                 gain_inverse_fine <= 37'($signed({1'b0, gain_inverse_fine})
                                    + (38'(pulse_update) <<< (EXTRA + 9 - 32'(step))));
                 spill_fine <= spill_fine - 32'(38'(spill_update) <<< (EXTRA + 1 - 32'(step)));
