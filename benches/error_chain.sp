@@ -68,6 +68,9 @@ cs13 s13 0 2f
 cclkb clkb 0 30f
 
 .ic v(n10)=0 v(n11)={vdd} v(n12)=0 v(n13)={vdd} v(n14)=0 v(n15)={vdd} v(n16)=0
+* errext's latches start reset; the operating point had left one set, and its pulse hid the first edge's
+.ic v(xerrext.xs0.state)=0 v(xerrext.xs1.state)=0 v(xerrext.xs2.state)=0 v(xerrext.xs3.state)=0 v(xerrext.xs4.state)=0 v(xerrext.xs5.state)=0 v(xerrext.xs6.state)=0
+.ic v(xerrext.xs7.state)=0 v(xerrext.xs8.state)=0 v(xerrext.xs9.state)=0 v(xerrext.xs10.state)=0 v(xerrext.xs11.state)=0 v(xerrext.xs12.state)=0 v(xerrext.xs13.state)=0
 .include $ROOT/benches/solver.inc
 .control
 set num_threads=1

@@ -6,9 +6,11 @@ Thirlo first stage at one dc input: ring 1, buffers, detector, errext, sampler a
 .param samples=1
 
 * the supply, reference and input are dc from the operating point, and ring 1 starts from a set state, so
-* it runs in order from its first level and no start-up is simulated. The last pulse lasts up to 0.65 of a
-* period at -0.6 of full scale.
-.param lead={ts/4}
+* it runs in order from its first level and no start-up is simulated. Its advance then settles with a time
+* constant of about 0.5 us in slow mode and 0.28 us in fast mode, about 6% of full scale high at the start,
+* so the clock starts after 2.5 time constants. The last pulse lasts up to 0.65 of a period at -0.6 of full
+* scale.
+.param lead={0.7u+0.55u*(1-fast)}
 .param tstop={lead+(samples+0.7)*ts}
 .csparam tfirst={lead}
 .csparam tstop={tstop}
@@ -72,6 +74,9 @@ cph1_12 ph1_12 0 5f
 cph1_13 ph1_13 0 5f
 
 .ic v(n10)=0 v(n11)={vdd} v(n12)=0 v(n13)={vdd} v(n14)=0 v(n15)={vdd} v(n16)=0
+* errext's latches start reset; the operating point had left one set, and its pulse hid the first edge's
+.ic v(xerrext.xs0.state)=0 v(xerrext.xs1.state)=0 v(xerrext.xs2.state)=0 v(xerrext.xs3.state)=0 v(xerrext.xs4.state)=0 v(xerrext.xs5.state)=0 v(xerrext.xs6.state)=0
+.ic v(xerrext.xs7.state)=0 v(xerrext.xs8.state)=0 v(xerrext.xs9.state)=0 v(xerrext.xs10.state)=0 v(xerrext.xs11.state)=0 v(xerrext.xs12.state)=0 v(xerrext.xs13.state)=0
 .include $ROOT/benches/solver.inc
 .control
 set num_threads=1
