@@ -23,8 +23,9 @@ vsupply vdd 0 {vdd}
 vfast fast_source 0 {fast*vdd}
 rfast fast_source fast 1k
 
-* photodiode with 2 pF and 1 GOhm beside it, 100 Ohm of wire
-iphoto 0 photo dc {level*(1+3*fast)*1u}
+* photodiode with 2 pF and 1 GOhm beside it, 100 Ohm of wire. The input rises from zero over 50 ns, because the
+* operating point at -0.6 of full scale failed at the slow corner.
+iphoto 0 photo pwl(0 0 50n {level*(1+3*fast)*1u})
 cphoto photo 0 2p
 rphoto photo 0 1g
 rwire photo iin 100
