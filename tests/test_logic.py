@@ -78,12 +78,16 @@ def test_replay(tmp_path):
     rises = [when for when, bit in changes if bit == 1]
     assert rises and rises[0] == pytest.approx(2.5005e-6 + first_one * 1e-6, abs=5e-9)
 
-    # ring 2 ignores the dither here, so the estimate is c_k - (4 - a2 - g_d R) * 5 / (rho g_d)
-    rho, gain_dither, advance_ring2 = (rtl_parameter(name) / 1024 for name in ("RHO", "GAIN_DITHER", "ADVANCE_RING2"))
-    level = log["level"][settled]
-    residue = 4 - advance_ring2 - gain_dither * dither[settled]
-    estimate = np.where(level % 2 == 1, 3.0, 2.0) - residue * 5 / (rho * gain_dither)
-    assert np.allclose(log["error_estimate"][settled], estimate, atol=3e-3)
+    # ring 2 ignores the dither here, so the estimate is c_k - (4 - a2 - g_d R) * 5 / G, until the calibration
+    # starts to move a2, g_d and G
+    gain_pulse, gain_dither, advance_ring2 = (rtl_parameter(name) / 1024
+                                              for name in ("GAIN_PULSE", "GAIN_DITHER", "ADVANCE_RING2"))
+    fixed = settled & (sample < rtl_parameter("CALIBRATION_START") - 4)
+    assert fixed.sum() > 40
+    level = log["level"][fixed]
+    residue = 4 - advance_ring2 - gain_dither * dither[fixed]
+    estimate = np.where(level % 2 == 1, 3.0, 2.0) - residue * 5 / gain_pulse
+    assert np.allclose(log["error_estimate"][fixed], estimate, atol=3e-3)
 
     # logged sample n is sample n - 1 after reset here: the offset window holds 6 to 20, CODE starts at 21
     code = log["code"]
