@@ -14,7 +14,11 @@ module thirlo_standin #(
     parameter real PHASE2_START = 0.2,
     parameter real DELAY = 3.0,
     // two adjacent windows are both open this close to a boundary, in levels
-    parameter real OVERLAP = 0.05
+    parameter real OVERLAP = 0.05,
+    // each ring's phase noise a sample, levels rms; the model bench's estimate from .noise at tt is 0.009 to
+    // 0.012 for ring 1. Without it the rings repeat patterns of levels that bias the pulse-gain correlation.
+    parameter real PHASE_NOISE = 0.005,
+    parameter int NOISE_SEED = 7
 ) (
     input  real         iin,
     input  logic        clk,
@@ -24,6 +28,7 @@ module thirlo_standin #(
     output logic [6:0]  ph2
 );
 
+    int  noise_seed = NOISE_SEED;
     real phase1 = PHASE1_START;
     real phase2 = PHASE2_START;
     real rate1 = 0.0;          // ring 1 levels a ns
@@ -58,8 +63,8 @@ module thirlo_standin #(
 
     always @(posedge clk) begin
         if (started) begin
-            phase1 += rate1 * ($realtime - last_edge);
-            phase2 += rate2 * ($realtime - last_edge);
+            phase1 += rate1 * ($realtime - last_edge) + PHASE_NOISE * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
+            phase2 += rate2 * ($realtime - last_edge) + PHASE_NOISE * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
         end
         started = 1;
         last_edge = $realtime;

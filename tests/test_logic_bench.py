@@ -75,8 +75,8 @@ def test_bench_that_does_not_compile_fails(tmp_path):
 def test_bench_passes_with_the_ip_that_the_logic_expects(tmp_path):
     """A stand-in whose ring 2 has the logic's own a2, g_d and pulse gain: every check passes."""
     need_icarus()
-    advance_ring2, gain_dither, rho = (rtl_parameter(name) / 1024 for name in ("ADVANCE_RING2", "GAIN_DITHER", "RHO"))
-    gain_pulse = round(rho * gain_dither * 1024) / 1024
+    advance_ring2, gain_dither, gain_pulse = (rtl_parameter(name) / 1024
+                                              for name in ("ADVANCE_RING2", "GAIN_DITHER", "GAIN_PULSE"))
     parameters = f".ADVANCE_RING2({advance_ring2!r}),.GAIN_DITHER({gain_dither!r}),.GAIN_PULSE({gain_pulse!r})"
     output, figures = logic_bench.run(str(tmp_path), defines=[f"IP_PARAMETERS={parameters}"])
     assert figures == {"failures": 0, "reset_unknowns": 0}, output
