@@ -3,6 +3,8 @@
 // drives the logic with the ports sampled from a transistor run. Each line of
 // stimulus.txt holds a time in ns and the values from then on: clk, rst_n, ph1, ph2.
 // The logic writes logic.log itself; the dither it launches goes to dither.txt.
+// Built with GATE_LEVEL on the flow's netlist it writes no log, and with
+// +vcd=FILE it dumps the logic's activity from the release of reset.
 module replay;
 
     logic               clk = 1'b0;
@@ -23,10 +25,30 @@ module replay;
     int  ph1_value;
     int  ph2_value;
 
+`ifdef GATE_LEVEL
+    thirlo_logic logic_core (
+        .clk(clk), .rst_n(rst_n), .ph1(ph1), .ph2(ph2),
+        .code(code), .ovr(ovr), .dither(dither)
+    );
+`else
     logged_logic logic_wrapper (
         .clk(clk), .rst_n(rst_n), .ph1(ph1), .ph2(ph2),
         .code(code), .ovr(ovr), .dither(dither)
     );
+`endif
+
+    string activity;
+    initial begin
+        if ($value$plusargs("vcd=%s", activity)) begin
+            @(posedge rst_n);
+            $dumpfile(activity);
+`ifdef GATE_LEVEL
+            $dumpvars(0, logic_core);
+`else
+            $dumpvars(0, logic_wrapper.logic_core);
+`endif
+        end
+    end
 
     always @(dither)
         $fwrite(trace, "%.3f %0d\n", $realtime, dither);

@@ -1,0 +1,27 @@
+export DESIGN_NAME = thirlo_logic
+export PLATFORM = ihp-sg13g2
+
+FLOW_SOURCES := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+# the run script may name another copy of the logic
+LOGIC_RTL ?= $(abspath $(FLOW_SOURCES)/../rtl/thirlo_logic.sv)
+export VERILOG_FILES = $(LOGIC_RTL)
+export SDC_FILE = $(FLOW_SOURCES)/thirlo_logic.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# both corners repaired together
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.1
+
+export CORE_UTILIZATION = 40
+
+# liberty's fanout limit of 8 binds the clock tree too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# the platform's tracks miss the cells' grid
+export MAKE_TRACKS = $(FLOW_SOURCES)/tracks.tcl
+export FASTROUTE_TCL = $(FLOW_SOURCES)/fastroute.tcl
+
+# no decap cells; fillers go in before detailed routing
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export PRE_DETAIL_ROUTE_TCL = $(FLOW_SOURCES)/fill.tcl
