@@ -7,12 +7,19 @@ LOGIC_RTL ?= $(abspath $(FLOW_SOURCES)/../rtl/thirlo_logic.sv)
 export VERILOG_FILES = $(LOGIC_RTL)
 export SDC_FILE = $(FLOW_SOURCES)/thirlo_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
+# the period is some fifteen times the longest path
+export ABC_AREA = 1
 
 # both corners repaired together
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
 export CORE_UTILIZATION = 40
+# spread cells so that pin access and detailed routing converge: without
+# padding the router took 9 CPU-minutes, with it under 5
+export PLACE_DENSITY = 0.5
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # liberty's fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8

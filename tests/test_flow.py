@@ -109,22 +109,26 @@ def flow_run(folder, setup=100.5, hold=0.2, violations=0, drop=None, corners=("s
     os.makedirs(logs)
     os.makedirs(reports)
     with open(os.path.join(logs, "5_2_route.json"), "w") as handle:
-        json.dump({"detailedroute__route__drc_errors": violations}, handle)
+        json.dump({"detailedroute__route__drc_errors": violations, "detailedroute__antenna__violating__nets": 0},
+                  handle)
     final = {"finish__timing__setup__ws": setup, "finish__timing__hold__ws": hold}
     if drop:
         del final[drop]
     with open(os.path.join(logs, "6_report.json"), "w") as handle:
         json.dump(final, handle)
     with open(os.path.join(reports, "6_finish.rpt"), "w") as handle:
-        handle.write("finish report_power\n")
+        # paths of other corners come before the power section
+        handle.write("finish report_checks -path_delay min\n---\nCorner: fast\nCorner: typical\n")
+        handle.write("\n=====\nfinish report_power\n---\n")
         for corner in corners:
             handle.write(f"Corner: {corner}\n" + POWER_REPORT)
+        handle.write("\n=====\nfinish report_design_area\n")
 
 
 def test_flow_figures_known_answer(tmp_path):
     flow_run(str(tmp_path), setup=100.5, hold=-0.2, violations=3)
     figures = flow.flow_figures(str(tmp_path))
-    assert figures == {"route_violations": 3, "setup_slack_ns": 100.5, "hold_slack_ns": -0.2}
+    assert figures == {"route_violations": 3, "setup_slack_ns": 100.5, "hold_slack_ns": -0.2, "antenna_nets": 0}
 
 
 def test_flow_figures_fail_on_a_missing_slack(tmp_path):

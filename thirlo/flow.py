@@ -126,15 +126,18 @@ def flow_figures(folder):
     report_path = os.path.join(reports, "6_finish.rpt")
     try:
         with open(report_path) as handle:
-            corners = re.findall(r"^Corner: (\w+)$", handle.read(), re.M)
+            report = handle.read()
     except OSError as error:
         raise FlowError(f"cannot read {report_path}: {error}") from error
+    section = re.search(r"^finish report_power\n(.*?)(^=====|\Z)", report, re.M | re.S)
+    corners = re.findall(r"^Corner: (\w+)$", section.group(1), re.M) if section else []
     if sorted(corners) != ["fast", "slow"]:
         raise FlowError(f"{report_path} covers the corners {corners}, not slow and fast")
     return {
         "route_violations": metric(route, "detailedroute__route__drc_errors", route_path),
         "setup_slack_ns": metric(final, "finish__timing__setup__ws", final_path),
         "hold_slack_ns": metric(final, "finish__timing__hold__ws", final_path),
+        "antenna_nets": metric(route, "detailedroute__antenna__violating__nets", route_path),
     }
 
 
@@ -213,6 +216,8 @@ def mode_power(flow_folder, channel_run, fast, simulation):
 
 def logic_power(flow_folder, channel_folder):
     """power_slow_uw and power_fast_uw at tt from the replays of the channel runs tt_fast_0 and tt_fast_1."""
+    flow_folder = os.path.abspath(flow_folder)
+    channel_folder = os.path.abspath(channel_folder)
     netlist = os.path.join(results_of(flow_folder), "6_final.v")
     if not os.path.isfile(netlist):
         raise FlowError(f"{netlist} is missing; run the flow first")
