@@ -24,6 +24,8 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # liberty's fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# left free, the tree took buf_16 and drew 41 of the logic's 113 uW in fast mode
+export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
 
 # the platform's tracks miss the cells' grid
 export MAKE_TRACKS = $(FLOW_SOURCES)/tracks.tcl
