@@ -14,9 +14,9 @@ export ABC_AREA = 1
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
-export CORE_UTILIZATION = 40
-# spread cells so that pin access and detailed routing converge: without
-# padding the router took 9 CPU-minutes, with it under 5
+# spread cells so that pin access and detailed routing converge: at 40%
+# without padding the router took 9 CPU-minutes, with it 5 to 6, at 30% 4
+export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.5
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1

@@ -1,5 +1,6 @@
 # power of the routed logic at the typical corner, from the activity of a
-# gate-level channel replay; FLOW_RESULTS, ACTIVITY and PERIOD from power.sh
+# gate-level channel replay; python3 -m thirlo.flow power sets FLOW_RESULTS,
+# ACTIVITY, PERIOD and PLATFORM_DIR
 read_liberty $::env(PLATFORM_DIR)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 read_db $::env(FLOW_RESULTS)/6_final.odb
 read_sdc $::env(FLOW_RESULTS)/6_final.sdc

@@ -31,10 +31,11 @@ set_input_delay -clock clk -max $ph1_late [get_ports {ph1[*]}]
 set_input_delay -clock clk -min $ph2_early [get_ports {ph2[*]}]
 set_input_delay -clock clk -max $ph2_late [get_ports {ph2[*]}]
 
-# RST_N is released with the rising edge of CLK, within a quarter period,
-# never near a falling edge
-set_input_delay -clock clk -min 0.0 [get_ports rst_n]
-set_input_delay -clock clk -max [expr {0.25 * $period}] [get_ports rst_n]
+# RST_N rises away from the falling edges that the registers take, from
+# 10 ns after one to a quarter period before the next; the channel bench
+# releases it 50 ns after one
+set_input_delay -clock clk -clock_fall -min 10.0 [get_ports rst_n]
+set_input_delay -clock clk -clock_fall -max [expr {0.75 * $period}] [get_ports rst_n]
 
 # DITHER must be at the sampler's latch when the next CLKA pulse opens
 # (fast corner above), and must not move until it closes (slow corner)

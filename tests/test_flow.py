@@ -191,3 +191,8 @@ def test_read_dither_skips_the_reset_zeros(tmp_path):
     path.write_text("2250.602 0\n")
     with pytest.raises(flow.FlowError):
         flow.read_dither(str(path))
+
+
+def test_power_without_a_routed_netlist_fails(tmp_path):
+    with pytest.raises(flow.FlowError):
+        flow.logic_power(str(tmp_path), str(tmp_path))
