@@ -15,7 +15,7 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
 # spread cells so that pin access and detailed routing converge: at 40%
-# without padding the router took 9 CPU-minutes, with it 5 to 6, at 30% 4
+# without padding the router took 9 CPU-minutes, with it 6, at 30% 4.7
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.5
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
