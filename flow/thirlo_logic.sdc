@@ -14,7 +14,8 @@ set_load 0.01 [all_outputs]
 # PH1 and PH2 change after the rising edge of CLK: earliest at the fast
 # corner, latest at the slow one. Measured on the schematic (ring 1
 # extracted) in the fast-mode channel runs of the CI run of commit e030ff8,
-# at vdd/2 on CLK and the ports, in ns:
+# at vdd/2 on CLK and the ports, in ns (python3 -m thirlo.flow ports on
+# that run's build/signoff/thirlo/spec):
 #   corner  PH1 first, last  PH2 first, last  CLKA rise  CLKA fall
 #   tt      4.825, 4.877     0.775, 2.055     0.487      1.825
 #   slow    5.928, 6.022     1.344, 2.837     0.788      2.386

@@ -94,6 +94,20 @@ def first_stage_delays(folder, period):
     return delays_after(measure.crossing_times(time, clka, threshold, 1), node_changes(time, ph1, threshold), period)
 
 
+def port_timing(spec_folder):
+    """The SDC's port delays in ns from the fast-mode channel and first-stage runs of a signoff run at each corner."""
+    figures = {}
+    for corner in ("tt", "slow", "fast"):
+        channel = channel_delays(os.path.join(spec_folder, "channel", f"{corner}_fast_1"), logic.period_of(1))
+        for name, (first, last) in channel.items():
+            figures[f"{name}_first_{corner}_ns"] = first * 1e9
+            figures[f"{name}_last_{corner}_ns"] = last * 1e9
+        first, last = first_stage_delays(os.path.join(spec_folder, "first_stage", f"{corner}_fast_1"),
+                                         logic.period_of(1))
+        figures[f"ph1_after_clka_first_{corner}_ns"] = first * 1e9
+        figures[f"ph1_after_clka_last_{corner}_ns"] = last * 1e9
+    return figures
+
 def read_metrics(path):
     try:
         with open(path) as handle:
@@ -245,7 +259,11 @@ def main(arguments):
     if len(arguments) == 3 and arguments[0] == "power":
         errors = (FlowError, OSError, subprocess.SubprocessError)
         return measure.print_figures("flow", lambda: logic_power(arguments[1], arguments[2]), errors)
-    print("usage: python3 -m thirlo.flow figures FLOW_FOLDER | power FLOW_FOLDER CHANNEL_FOLDER", file=sys.stderr)
+    if len(arguments) == 2 and arguments[0] == "ports":
+        errors = (FlowError, measure.MeasureError, rawfile.RawFileError)
+        return measure.print_figures("flow", lambda: port_timing(arguments[1]), errors)
+    print("usage: python3 -m thirlo.flow figures FLOW_FOLDER | power FLOW_FOLDER CHANNEL_FOLDER | ports SPEC_FOLDER",
+          file=sys.stderr)
     return 2
 
 
