@@ -2,7 +2,7 @@ LOGIC_SOURCES = rtl/thirlo_logic.sv
 CONFIGURATIONS = $(wildcard signoff/*.toml)
 SIGNED = $(filter-out %.limits.toml,$(CONFIGURATIONS))
 
-.PHONY: all logic logic-bench test channel tuning first-stage ring2 fast-change mismatch crossed signoff check costs plots layout layout-plot
+.PHONY: all logic logic-bench flow flow-power test channel tuning first-stage ring2 fast-change mismatch crossed signoff check costs plots layout layout-plot
 
 all: logic
 
@@ -20,6 +20,16 @@ build/logic/channel.inc: build/logic/replay.vvp thirlo/logic.py
 logic-bench:
 	mkdir -p build/logic/bench
 	python3 -m thirlo.logic_bench build/logic/bench
+
+# the logic through the kit's stock OpenROAD flow, routed, into build/flow
+flow:
+	bash flow/run.sh build/flow
+
+# the routed logic's power at tt in both modes, with the activity of the last signoff run's channel replays; after
+# make flow, recorded in build/flow/power.txt
+CHANNEL_RUNS = build/signoff/thirlo/spec/channel
+flow-power:
+	python3 -m thirlo.flow power build/flow $(CHANNEL_RUNS) > build/flow/power.txt && cat build/flow/power.txt
 
 test: logic
 	python3 -m pytest -q tests

@@ -153,10 +153,10 @@ module thirlo_logic #(
     // n - 2 is d1(n-2) + e1(n-2) - e1(n-3), registered at edge n + 1
     logic [5:0]         advance1_smoothed;
     logic signed [17:0] residue;
-    logic signed [24:0] residue_scaled;
-    logic signed [46:0] product;
+    logic signed [21:0] residue_scaled;
+    logic signed [37:0] product;
     logic signed [24:0] width_raw;
-    logic signed [31:0] spill_product;
+    logic signed [26:0] spill_product;
     logic signed [24:0] width_wide;
     logic signed [15:0] width_next;
     logic signed [15:0] error_next;
@@ -193,11 +193,12 @@ module thirlo_logic #(
                 - (dither_acting ? 18'(gain_dither) : 18'sd0);
         // q10 residue times q2 advance times q20 inverse, back to q10; the pulse before this one
         // spills into the newest d2 and is taken out with the spill estimate
-        residue_scaled = 25'(residue) * $signed({19'd0, advance1_smoothed});
-        product = 47'(residue_scaled) * $signed({26'd0, gain_inverse});
-        width_raw = 25'((product + (47'sd1 <<< 21)) >>> 22);
-        spill_product = 32'(spill) * 32'(width_previous);
-        width_wide = width_raw - 25'((spill_product + 32'sd512) >>> 10);
+        // the inverse and the spill enter the products with 15 and 11 bits, 0.03% and 0.001 of a level
+        residue_scaled = 22'(16'(residue)) * $signed({16'd0, advance1_smoothed});
+        product = 38'(residue_scaled) * $signed({23'd0, gain_inverse[20:6]});
+        width_raw = 25'((product + (38'sd1 <<< 15)) >>> 16);
+        spill_product = 27'(11'(spill)) * 27'(width_previous);
+        width_wide = width_raw - 25'((spill_product + 27'sd512) >>> 10);
         if (width_wide > 25'sd32767)
             width_next = 16'sd32767;
         else if (width_wide < -25'sd32768)
