@@ -46,6 +46,7 @@ module model_bench;
 
     int codes;
     int gains;
+    int convergence;
     int first_stage;
     int samples = 0;
     bit log_first_stage = $test$plusargs("first_stage");
@@ -64,7 +65,8 @@ module model_bench;
         end
         codes = $fopen("codes.txt", "w");
         gains = $fopen("gain.txt", "w");
-        if (codes == 0 || gains == 0)
+        convergence = $fopen("convergence.txt", "w");
+        if (codes == 0 || gains == 0 || convergence == 0)
             $fatal(1, "cannot open the output files");
         repeat (RESET_PERIODS) @(negedge clk);
         rst_n = 1'b1;
@@ -72,6 +74,9 @@ module model_bench;
             @(negedge clk);
             #1;
             samples++;
+            // the calibration's pulse gain as its inverse, q20, every 256 samples
+            if (samples % 256 == 0 && samples <= CALIBRATION)
+                $fwrite(convergence, "%0d %0d\n", samples, dut.gain_inverse);
             if (samples == CALIBRATION)
                 $fwrite(gains, "%0d\n", dut.gain_pulse);
             if (samples > CALIBRATION)
@@ -79,6 +84,7 @@ module model_bench;
         end
         $fclose(codes);
         $fclose(gains);
+        $fclose(convergence);
         if (log_first_stage)
             $fclose(first_stage);
         $display("model run done, %0d samples", samples);

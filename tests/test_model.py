@@ -30,11 +30,25 @@ def test_ideal_model_meets_textbook_shaping(tmp_path):
     assert figures["gd_error_pct"] < 0.1
 
 
-def test_mismatched_pulse_gain_is_seen(tmp_path):
-    # the logic holds its own pulse gain, so a model ring 2 a fifth faster leaks the first stage's error
+def test_gain_read_before_the_calibration_ends_is_the_reset_value(tmp_path):
+    # at sample 4,096 the logic still shows its reset pulse gain, a fifth under this ring 2's
     figures = run_ideal(tmp_path, PULSE_GAIN=1.2 * 4691 / 1024)
     assert figures["gd_error_pct"] == pytest.approx(100 / 6, abs=0.1)
-    assert figures["sndr_db"] < 65
+
+
+def test_calibration_finds_a_fifth_faster_ring2(tmp_path):
+    values = model.ideal_parameters()
+    values.update(PULSE_GAIN=1.2 * 4691 / 1024, RING1_NOISE=0.005, RING2_NOISE=0.005)
+    values.update(model.schedule(1e-6))
+    blocks.run_model(str(tmp_path), values)
+    figures = model.figures_of_run(str(tmp_path), values["PULSE_GAIN"])
+    assert figures["gd_error_pct"] < 1
+    amplitude = model.TONE_LEVEL * (values["TUNING_ADVANCE"][1] - values["TUNING_ADVANCE"][0]) / 2
+    textbook = spectrum.shaped_sndr_db(amplitude, 7.0 / values["PULSE_GAIN"], model.OSR)
+    # ring 1's phase steps reach the output unshaped, RING1_NOISE^2 / OSR in the band
+    jitter = 10 * np.log10(amplitude ** 2 / 2 / (values["RING1_NOISE"] ** 2 / model.OSR))
+    expected = -10 * np.log10(10 ** (-textbook / 10) + 10 ** (-jitter / 10))
+    assert figures["sndr_db"] == pytest.approx(expected, abs=3)
 
 
 def test_real_table_order():
