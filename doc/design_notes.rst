@@ -1028,3 +1028,230 @@ signoff's 30-minute time-out. The bench now allows 60 minutes, and those samples
 Every first-stage sample of every seed is clean, with width deviations of 0.009 to 0.086 level. With mismatch the
 boundary samples reach 0 to 3 boundaries at the fast corner, because each seed moves ring 1's phase at the boundary
 samples; first_stage_boundaries holds at the fast corner without mismatch.
+
+Background calibration
+----------------------
+
+The logic finds ring 2's own advance a2, the dither step g_d, the pulse gain G2 and the pulse's spill into the next
+sample while it runs, so no value fixed at one corner enters the noise-cancellation filter. A ratio rho = G2 / g_d
+fixed at tt left G2 off by -5.4% to +2.7% over the corners, because the pulse and the dither reach ring 2 through
+different dynamics (ring 2 bench, pulse spill -0.12 to -0.19 of the pulse, dither spill 0.08 to 0.11).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Loop
+     - Regressor
+     - Error
+   * - gain_dither_fine (g_d)
+     - LMS
+     - the dither bit acting on the newest d2, as +1 or -1
+     - e1 estimate less half a level
+   * - advance_ring2_fine (a2)
+     - LMS
+     - none
+     - e1 estimate less half a level
+   * - gain_inverse_fine (1/G2)
+     - zero-forcing
+     - first difference of the pulse's known part (2 or 3 levels)
+     - filter output less an 8-sample average of itself
+   * - spill_fine
+     - zero-forcing
+     - the same, one sample earlier
+     - the same
+
+Both zero-forcing loops pass the output and the regressor through (1 + z^-1)^3. The step is 2^-k, with k the base-2
+logarithm of the edge count from 6 to 15. The loops adapt from falling edge 64 to 65,504 after reset and hold on any
+sample that OVR flags, on a ring 2 advance outside 2 to 12 and on an e1 estimate outside -2 to 3 levels. A 16-step
+restoring division then gives gain_pulse = 2^30 / gain_inverse (q10), final at edge 65,521. The offset and
+calibration registers are clocked through a latch-and-OR gate whose enable falls once gain_pulse is final.
+
+The pulse gain cannot be found from the dither, which reaches ring 2 through I_D and not through the pulse's own
+path. Its known part is the only excitation of the pulse path that the logic knows, and it depends on the input.
+Three attempts are recorded, on a behavioural copy of the rings (Python and an Icarus bench with pulse gain 3.0 to
+5.9, spill -0.12 to -0.19 and a -1 dBFS tone at fs/320):
+
+1. Regressing ring 2's advance times a1 on the known part directly. The mean width of 3-level pulses exceeds that of
+   2-level ones by exactly one level only if ring 1's phase is uniform within its levels and independent of their
+   parity. A slow tone leaves a repeating pattern of levels, and the estimate was 2% to 3% off.
+2. Zero-forcing the filter output against the first difference of the known part, which is unbiased whatever the
+   pattern, because the output holds the pulse gain's error times the width's first difference and nothing else of
+   e1. Without the spill term the pulse's spill into the next sample correlates with the regressor, and the gain
+   ended 5% to 7% high. With it the spread over phases and corners was 2.3% rms.
+3. The same through (1 + z^-1)^3, which weights the band below the second difference of ring 2's quantization. On
+   the Icarus bench with 0.002 level of ring phase noise a sample, 5 of 19 cases over pulse gains 3.0 to 5.9,
+   advances 5.5 to 7.5 and spills -0.12 and -0.19 ended more than 1% off, worst 1.9%. Without ring noise the
+   pattern of levels biases it by 1% to 2%, and at a DC input whose advance is an even number of levels the known
+   part never changes, so the pulse gain stays at its reset value.
+
+The review of the change (Design review, Review of the calibration logic) found the DC case and the spread, and
+proposed a second LFSR bit that makes errext end the pulse one rising crossing later, which excites the pulse path
+with a known, input-free step. That needs a change to errext and the sampler and room for a 5-level pulse in a
+period, which ring 1 has only above about 5.5 levels a sample, and it is not built.
+
+Real-number model
+-----------------
+
+The model (model/) is real-number SystemVerilog with one file a block and the IP's ports, and the logic in its loop
+is rtl/thirlo_logic.sv with its default parameters. It computes once a clock period, so 82,000 samples run in about
+15 s of Icarus. Every measured input is a parameter, passed as packed 64-bit reals because Icarus takes no unpacked
+array parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Equation each period
+     - Measured input (deck)
+   * - ring1
+     - phase += a1(Iin) + n1, with a1 linear between the nine tuning points and the input held over the period
+     - tuning curve and the 14 interval widths (benches/tuning.sp), n1 from .noise (benches/ring_noise.sp)
+   * - errext
+     - level k holds the phase at the edge; the pulse ends at boundary k + 2 (even k) or k + 3 (odd k), late by
+       the chain's measured delay of that parity
+     - width error of even and odd levels against ring 1's own phase (benches/error_chain.sp)
+   * - dac
+     - retimes DITHER at the edge and gives the pulse as a share of the period
+     -
+   * - ring2
+     - phase += a2 + G2 w + g_d R + s_p w[n-1] + s_d R[n-1] + n2; PH2 is the buffers' word that state_index
+       decodes
+     - the five terms fitted to ring 2's advance (benches/ring2.sp), its widths from the quiet stretch, n2 from
+       .noise
+
+The model bench (thirlo/model.py) runs the four decks at the corner and seed that signoff sets, then the model with
+a -1 dBFS tone of 51 cycles in a record of 16,384 samples (a fifth of the band at OSR 32). The logic is reset for 4
+periods, its pulse gain gain_pulse is read at sample 65,536 after reset, and the record follows it. sndr_db is the
+tone against everything else in the band under a Hann window, and gd_error_pct is 100 |gain_pulse/G2 - 1| with G2 the
+fitted same-sample pulse gain.
+
+The jitter is an estimate. .noise of each ring's summed PMOS starve current, with the ring's nodes held at
+mid-supply, is referred to the diode's input (IIN, or a zero current source on ring 2's diode), averaged over a tenth
+of the band to the band edge, flicker included, and taken as white frequency noise. The phase step a period is the
+tuning slope (ring 2: its advance over its diode current) times the root of that density times fs/2.
+
+Three block decks are shortened for the model bench. The ring 2 deck is run with 8 settling periods in place of 12
+and 32 pulsed samples (its 16-sample order twice) in place of 48; the deck checks that the ring has settled across
+its quiet stretch. The error chain deck starts from the operating point with ring 1 in a set state and clocks it at
+5/a1 of a period, so the level parity alternates over its three edges, and it needs no start-up. With the ideal
+parameters (linear rings, uniform intervals, no noise or delay, the logic's own gains) the model gives 71.2 dB
+against 72.8 dB for second-order shaping of a ring-2 level referred to ring 1 as a1/G2 levels (tests/test_model.py).
+
+Agreement bench
+---------------
+
+thirlo/agreement.py runs the tuning deck for the model's parameters and benches/first_stage_dc.sp (ring 1,
+buffers, detector, errext, sampler and clkbuf) at -0.6, 0 and +0.6 of full scale, one run each. Each dc run starts
+from the operating point, which leaves ring 1 about 6% of full scale fast until ring 1's PMOS gate line settles,
+with a time constant of about 0.5 us in slow mode and 0.28 us in fast mode, so the clock starts after 1.25 us or
+0.7 us, and one sample is counted. The mean code is the level count with each end's remainder taken from its
+pulse, a1 = (sum d1 + c[M] - c[0]) / (M + (w[M] - w[0]) fs), which is exact for an ideal first stage over a
+single sample. The model's mean is the same over 1,024 samples at the same input. code_error_pct is the largest
+difference in % of full scale, full scale being half of ring 1's advance from -FS to +FS.
+
+Ring 1's tuning bend in the model
+---------------------------------
+
+With ring 2's fitted gains replaced by the logic's own (Gd = G2 exactly), the model at tt still gives 50.9 and
+51.6 dB in slow mode and 48.1 and 47.2 dB in fast mode (mismatch samples 1 and 2). The second harmonic is -51.7 dBc
+(slow mode) and -48 to -49 dBc (fast mode), as a quadratic tuning curve of curvature eps gives for a tone of 0.89 of
+full scale, eps a0 (0.89 h)^2 / 2 against 0.89 of full scale in levels, and the spectrum less its harmonics is 55
+to 59 dB, set mostly by the jitter estimate. The specification's 52 dB SNDR row therefore needs the tuning
+nonlinearity (Tuning nonlinearity above the specification's limit) as well as the dither correlator.
+
+Logic bench
+-----------
+
+tb/logic_bench.sv is the logic's self-checking bench and its reset test, run in Icarus by the command bench logic,
+which thirlo/logic_bench.py compiles into the run's folder. It prints failures, the count of failed checks, and
+reset_unknowns, the count of clock edges at which CODE, OVR or DITHER is unknown once reset has acted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Logic
+     - Driven by
+     - Checks
+   * - Known answers
+     - a copy with G2 5, g_d 2 and a2 3.5, so every step is a whole number of levels, and its calibration started
+       late
+     - words written by the bench
+     - one-hot and two-hot levels at all 14 positions, ring-2 states, modulo-14 differences with their wrap, the
+       empty word held and flagged, the overrange flag at advances 0, 1, 2, 4, 12 and 13 and OVR two samples
+       later, the LFSR's seed, period and ones, the offset and each CODE to 8 samples after it is ready, and the
+       filter's in-band error on ideal rings
+   * - Closed loop
+     - the product's logic with its own parameters
+     - tb/thirlo_standin.sv, a behavioural stand-in for the IP
+     - gain_pulse within 1% of the stand-in's pulse gain at sample 65,536 after reset and 4,096 samples later, the
+       code's in-band rms under 0.3 of d1's over 4,096 samples of a tone at bin 13, OVR at 3 full scales and back,
+       and a FAST change each way with RST_N low (outputs held across the clock change, LFSR reseeded, CODE zero to
+       falling edge 23, mean code within 0.15 level at zero and half full scale)
+   * - Reset
+     - both
+     - the same
+     - outputs known 1 ns after RST_N falls and before any clock edge, and at every clock edge after
+
+The stand-in's ring 1 advances 7 + 2.3 IIN / full scale levels a sample. Ring 2 advances 3.00 levels, 4.00 for each
+clock period of pulse and 1.51 with the dither, ring 2's figures at tt in fast mode, so the calibration must move all
+three from the logic's reset values. Each ring's phase takes 0.005 level rms of noise a sample, half the model's
+estimate for ring 1 at tt. Without it the pulse gain ended 2.1% off (4.085 against 4.00), and with the logic's own
+gains in the stand-in 1.3% off, because noiseless rings repeat patterns of levels (Background calibration). That
+miss is listed as logic_noiseless in signoff/pending.
+
+The in-band noise uses a Hann window over bins 2 to N/64 and leaves out two bins each side of the tone and its second
+and third harmonics. The planted logic fault makes the decoder take the earlier of two adjacent bits; the bench then
+counts 16 more failures.
+
+Logic through the stock flow
+----------------------------
+
+flow/run.sh runs ORFS on rtl/thirlo_logic.sv for the platform ihp-sg13g2 through routing and its final report, with
+CORNERS = slow fast, a hold margin of 0.1 ns, CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100, tracks of 0.48 by 0.42 um on
+Metal1 to Metal5, a global routing adjustment of 0.3, and fillers without decap placed before detailed routing. The
+SDC sets the 250 ns clock of the fast mode and 5% early and late derates on cells and nets. The flow bench prints the
+flow's own figures: detailed routing's violation count and the final report's worst slacks, and it fails unless the
+final report's power section covers both corners.
+
+Before the calibration was added, routing at 40% utilisation without padding took five iterations and 9
+CPU-minutes in the router alone. With two sites of padding in global placement, one in detailed placement and a
+density of 0.5 it took 6, and at 30% utilisation 4.7, converging in four iterations. Mapping for area gave 36,000
+um2 of cells against 47,000 for speed. The clock tree, left free, took buf_16 and drew 40.7 uW in fast mode; it is
+built from buf_2 and buf_4.
+
+Port timing of the logic
+------------------------
+
+PH1 and PH2 are timed from the rising edge of CLK, as measured at vdd/2 in the fast-mode channel runs of the CI run
+of commit e030ff8 (python3 -m thirlo.flow ports):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - PH1 (ns)
+     - PH2 (ns)
+     - CLKA rise (ns)
+     - CLKA fall (ns)
+   * - tt
+     - 4.83 to 4.88
+     - 0.77 to 2.05
+     - 0.49
+     - 1.82
+   * - slow
+     - 5.93 to 6.02
+     - 1.34 to 2.84
+     - 0.79
+     - 2.39
+   * - fast
+     - 4.48 to 4.52
+     - 0.53 to 1.69
+     - 0.34
+     - 1.59
+
+The first-stage runs, whose samples step CLKA past every ring 1 boundary, agree within 3 ps once CLK to CLKA is
+added. DITHER must reach the sampler before CLKA rises and hold until it falls. CODE and OVR are read on the rising
+edge with a fifth of the period outside. RST_N rises from 10 ns after a falling edge to a quarter period before the
+next.

@@ -6,8 +6,8 @@ limits. They worked concrete cases through it and reported each fault with its f
 plan added the cases R1 to R3. The table keeps each finding, the fix as built in the first transistor-level cut, and
 the run or test that covers it. A review of that cut, with the channel rerun at tt, added the cases C1 to C8, and the
 corner runs after it added C9 to C11. The review of the corners work added D1 to D3, and its channel runs D4 and D5.
-The review of the error path and of CI's run time added E1 to E6. A finding whose covering run is not built yet names
-the pending row that holds it.
+The review of the error path and of CI's run time added E1 to E6, and the review of the calibration logic F1 to F3. A
+finding whose covering run is not built yet names the pending row that holds it.
 
 Ordinary operation
 ------------------
@@ -28,7 +28,7 @@ Ordinary operation
      - Each NOR2 switches high and each AND2 low, so adjacent windows overlap. PH1 is taken by a second rank on CLKB
        from the DFF_R outputs. Two adjacent bits decode to the later level, which is where the OR ends the pulse.
      - first_stage bench and channel bench at every corner (bad words, missing and spurious pulses; the channel
-       gives no figure while any is not zero); logic unit bench (two-hot decode)
+       gives no figure while any is not zero); logic bench (two-hot decode)
    * - O2
      - high
      - Buffers on VDD reading a partial swing gave alternating level widths, and a pulse measured to a shifted
@@ -48,8 +48,8 @@ Ordinary operation
      - high
      - With a small dither, a constant Gd and the pulse's added level, about a third of the Gd calibration runs fail.
      - A dither of about two ring-2 levels (rho 2.5 from 5 and 2 matched units). Gd applied per sample from the
-       smoothed d1. The pulse's fixed part is removed from the known level. The correlator is not built yet, so
-       g_d is held at its reset value.
+       smoothed d1. The pulse's fixed part is removed from the known level. The logic calibrates g_d, a2, the pulse
+       gain and its spill in the background (design notes, Background calibration).
      - model rows pending (thirlo:spec:gd_error, thirlo:spec:sndr)
    * - O5
      - medium
@@ -92,14 +92,14 @@ Limits, errors and mode changes
      - Gd spread and bias from ring 2's curvature, DITHER lagging ring 2, and an accumulation ending after sample
        65,536.
      - DITHER is retimed on CLKA inside the IP. Larger dither and rho from ring 2's steps. The correlator and its
-       accumulation length are not built yet.
+       calibration adapts from edge 64 to 65,504, and its pulse gain is final at edge 65,521.
      - model row pending (thirlo:spec:gd_error)
    * - L5
      - medium
      - Start-up and FAST changes stalled the rings for tens of microseconds, and releasing RST_N divided by d1 = 0.
      - IREF of 1 uA, the matched legs on their own gate line, FAST on the reference side, and 1/a1 saturated when d1
        leaves 2 to 12.
-     - channel bench (start_us in both modes at every corner); logic unit bench (saturation); the FAST-change run
+     - channel bench (start_us in both modes at every corner); logic bench (saturation); the FAST-change run
        is pending (fast_change)
 
 Budgets
@@ -169,8 +169,9 @@ Second review
      - PH2 changes a few nanoseconds after CLKA, so a logic clock that arrives later captures a new PH2 with an old
        PH1.
      - The logic captures PH1 and PH2 and launches DITHER on the falling edge of the clock, half a period away from
-       every change. The flow's port constraints with the IP's real delays are pending with the flow.
-     - logic unit bench; flow rows pending (thirlo:spec:flow_setup, thirlo:spec:flow_hold)
+       every change. The flow's SDC times PH1 and PH2 from the delays measured in the channel runs (design notes,
+       Port timing of the logic).
+     - logic bench; flow bench (flow_setup, flow_hold)
    * - R3
      - high
      - A wiring slip that keeps PULSE from steering I_E leaves every row passing at about 48 dB true SNDR.
@@ -234,7 +235,7 @@ Review of the first cut
      - The offset, a mean of d1 over 32 samples, was good to 1/32 of a level and cost 40 zero-input samples.
      - The logic takes a triangular mean of the cancelled output over 15 samples, which removes the second-order
        shaped error as about 1/64 of its size.
-     - logic unit bench (known offset to the LSB, ready at edge 23); tests/test_logic.py (replay)
+     - logic bench (known offset to the LSB, ready at edge 23); tests/test_logic.py (replay)
    * - C7
      - high
      - Slow-mode power was 15.12 uW against the specification's 15 uW.
@@ -354,8 +355,10 @@ Review of the error path and run time
      - high
      - The logic holds rho = 2.727 at every corner where ring 2 gives 2.58 to 2.80, so even an exact g_d leaves G2
        off by -5.4% to +2.7% and gd_error fails at five of six cases.
-     - Not fixed here. The correlator is to measure the pulse path's own gain at each corner and seed.
-     - pending (correlator, thirlo:spec:gd_error)
+     - The logic finds the pulse gain itself, by zero-forcing the filter output against the pulse's known part
+       (design notes, Background calibration). The model gives 0.25% to 3.42% over twelve runs, and F1 and F2 hold
+       what is left.
+     - model bench (gd_error_pct); pending (thirlo:spec:gd_error)
    * - E3
      - high
      - The channel's 15-sample triangular means hid first-order leakage: no noise-cancellation filter gave 3% worst
@@ -391,5 +394,45 @@ Review of the error path and run time
      - medium
      - The power rows count the transistor circuit alone; the logic's 139 flip-flops may draw about 5 uW in slow
        mode and 20 uW in fast mode.
-     - Not fixed here. The flow is to report the logic's power at a channel replay's activity.
-     - pending (flow)
+     - The flow reports the logic's power at tt with the activity of the channel replays (design notes, Logic
+       power). The offset and calibration registers stop clocking once final.
+     - make flow-power; README and datasheet power tables
+
+Review of the calibration logic
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - high
+     - At a DC input the pulse's known part follows the input. At an even advance it never changes, so the pulse
+       gain stays at its reset value, and at an odd one its regressor equals the spill's, so the two loops trade.
+       On a behavioural ring 2 at tt the gain ended 5% to 15% off for advances of 6.0 to 8.0 held through the
+       calibration.
+     - Not fixed. An excitation of the pulse path that does not depend on the input is needed, such as a second
+       LFSR bit that makes errext end the pulse one rising crossing later. It needs a change to errext and the
+       sampler and room for a 5-level pulse, which ring 1 has only above about 5.5 levels a sample.
+     - pending (gd_dc); model bench runs with a tone only
+   * - F2
+     - high
+     - With a -1 dBFS tone the estimate's spread was 0.6% to 1.3% rms over start phases and corners, with 12 of 24
+       cases outside 1%, because the regressor is one level half the time against ring 2's second-differenced
+       quantization.
+     - Both sides of the zero-forcing loops pass (1 + z^-1)^3. On the Icarus bench 5 of 19 cases still ended
+       outside 1%, and in the model 4 of 12 runs (worst 3.42%).
+     - model bench (gd_error_pct); pending (thirlo:spec:gd_error)
+   * - F3
+     - medium
+     - Ring 1 at 17 levels a sample aliases to an advance of 3 to 5 with OVR low, and ring 2 at 14 levels or more
+       aliases likewise; the loops then adapt on wrong words, and the width estimate could wrap.
+     - The loops hold on a sample that OVR flags, on a ring 2 advance outside 2 to 12 and on an e1 estimate
+       outside -2 to 3 levels, and the width estimate saturates. Ring 1's own aliasing above 14 levels is not
+       detectable from its words.
+     - logic bench (overrange)
