@@ -79,7 +79,7 @@ Ring 2 bench (benches/ring2.sp), slow mode / fast mode. The specification's adva
 
 The advance stays inside the window at every crossing. With the two-unit bias leg the fit residual is at most 0.110
 level rms, at ff, 85 C and 1.08 V in fast mode. The pulse gain spans 3.21 to 6.22 over the crossings, wider than the
-locked corners' 3.01 to 5.34, which the dither correlator must follow.
+locked corners' 3.01 to 5.34, which the background calibration must follow.
 
 Ring 1 tuning
 -------------

@@ -253,7 +253,7 @@ NCF removed by synthesis
 ------------------------
 
 Registers that were only ever reset were replaced by X in synthesis, which removed the whole NCF data path. g_d, a2 and
-1/(rho g_d) are constant nets until the correlator writes them.
+1/(rho g_d) were then constant nets; the background calibration now writes them as registers.
 
 Channel run stops with "timestep too small"
 -------------------------------------------
@@ -1158,7 +1158,7 @@ With ring 2's fitted gains replaced by the logic's own (Gd = G2 exactly), the mo
 (slow mode) and -48 to -49 dBc (fast mode), as a quadratic tuning curve of curvature eps gives for a tone of 0.89 of
 full scale, eps a0 (0.89 h)^2 / 2 against 0.89 of full scale in levels, and the spectrum less its harmonics is 55
 to 59 dB, set mostly by the jitter estimate. The specification's 52 dB SNDR row therefore needs the tuning
-nonlinearity (Tuning nonlinearity above the specification's limit) as well as the dither correlator.
+nonlinearity (Tuning nonlinearity above the specification's limit) as well as the pulse-gain calibration.
 
 Logic bench
 -----------
