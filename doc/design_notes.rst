@@ -1203,7 +1203,7 @@ miss is listed as logic_noiseless in signoff/pending.
 
 The in-band noise uses a Hann window over bins 2 to N/64 and leaves out two bins each side of the tone and its second
 and third harmonics. The planted logic fault makes the decoder take the earlier of two adjacent bits; the bench then
-counts 16 more failures.
+counts 19 failures against none.
 
 Logic through the stock flow
 ----------------------------

@@ -1,0 +1,233 @@
+Thirlo datasheet
+================
+
+Thirlo is a current-input, second-order 1-1 MASH converter for a wearable photodiode channel on IHP SG13G2. The input
+current starves a seven-stage ring oscillator, whose phase integrates the input and is read as one of 14 levels at
+every clock edge. The time from the clock edge to ring 1's next rising boundary, two or three levels on, is the first
+stage's quantization error. It is delivered as a pulse that steers a current into a second ring, which quantizes it
+the same way. The logic differentiates both phases, cancels the first stage's error in a noise-cancellation filter
+and leaves second-order shaped noise. It calibrates ring 2's gains in the background, so the filter follows the
+corner, the supply and the temperature.
+
+Every analog and mixed-signal block is transistor-level SPICE on the kit's sg13_lv devices and cap_cmim. Ring 1 is
+drawn with the kit's KLayout cells and simulated from its extracted netlist. The logic is synthesisable
+SystemVerilog, taken through the kit's stock OpenROAD flow.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - IIN
+     - analog in
+     - photodiode current into ring 1's diode, positive into the pin
+   * - IREF
+     - analog
+     - 1 uA reference drawn out of the pin
+   * - CLK
+     - in
+     - sample clock, 1 MHz in slow mode and 4 MHz in fast mode
+   * - FAST
+     - in
+     - high selects the fast mode; change it only with RST_N low
+   * - RST_N
+     - in
+     - logic reset, asynchronous and active low; hold it low through start-up, release it between 10 ns after a
+       falling CLK edge and a quarter period before the next, and hold IIN at zero for 20 samples after
+   * - CODE[15:0]
+     - out
+     - signed output in ring-1 levels with 10 fractional bits, offset removed, valid from the 23rd falling edge after
+       reset
+   * - OVR
+     - out
+     - high while ring 1's advance leaves 2 to 12 levels or a PH1 word has no bit set
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - FAST
+     - Clock
+     - Full scale
+     - Band at OSR 32
+   * - slow
+     - low
+     - 1 MHz
+     - +-1 uA
+     - 15.6 kHz
+   * - fast
+     - high
+     - 4 MHz
+     - +-4 uA
+     - 62.5 kHz
+
+The operating range is 1.08 to 1.32 V and -20 to 85 C. The corners are tt (1.2 V, 27 C), slow (ss, wcs
+passives, 1.08 V, -20 C) and fast (ff, bcs passives, 1.32 V, 85 C).
+
+Calibration
+-----------
+
+After reset the logic finds ring 2's own advance, the dither step, the pulse gain and the pulse's spill into the next
+sample. Its loops adapt from the 64th to the 65,504th falling edge after reset, and the pulse gain is final at the
+65,521st. The calibration needs a busy input: a held DC input whose advance is an even number of levels gives the
+pulse gain nothing to adapt to, and it then stays at its reset value (Design notes, Background calibration).
+
+Specification
+-------------
+
+Each figure names its source and the run that made it. Transistor figures come from the schematic with ring 1's
+extracted netlist, the model's from the real-number model with parameters from block runs at the same corner and
+mismatch sample, and its jitter is an estimate from .noise. Figures are given slow mode / fast mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+   * - ring 1 advance at -FS and +FS (levels)
+     - 2 to 12
+     - 4.24 to 8.43 / 4.29 to 8.59
+     - 4.51 to 8.62 / 4.08 to 7.55
+     - 3.80 to 7.46 / 3.79 to 7.94
+     - extracted, CI run of commit e030ff8
+   * - tuning nonlinearity (% of span)
+     - 0.1
+     - 0.172 / 0.253
+     - 0.467 / 0.818
+     - 0.206 / 0.633
+     - extracted, CI run of commit e030ff8; missed
+   * - DC output error (% of full scale)
+     - 5
+     - 1.54 / 0.18
+     - 0.56 / 0.34
+     - 0.77 / 1.15
+     - schematic, CI run of commit e030ff8
+   * - tone error (% of full scale)
+     - 5
+     - 2.08 / 2.05
+     - 2.78 / 3.46
+     - 4.9975 / 2.63
+     - schematic, CI run of commit e030ff8
+   * - start-up (us)
+     - 20
+     - 11.6 / 2.2
+     - 5.6 / 2.2
+     - 19.6 / 5.7
+     - schematic, CI run of commit e030ff8
+   * - power, transistors (uW)
+     - 15 / 50 at tt
+     - 14.97 / 48.88
+     - 11.39 / 38.72
+     - 20.46 / 61.40
+     - schematic, CI run of commit e030ff8
+   * - SNDR at OSR 32 (dB)
+     - 52
+     - SNDR_TT
+     - SNDR_SLOW
+     - SNDR_FAST
+     - model, RUN_MODEL; missed
+   * - pulse-gain error after 65,536 samples (%)
+     - 1
+     - GD_TT
+     - GD_SLOW
+     - GD_FAST
+     - model with the logic, RUN_MODEL; missed in some seeds
+   * - mean first-stage code, model against transistors (% of full scale)
+     - 2
+     - AG_TT
+     - AG_SLOW
+     - AG_FAST
+     - model and schematic, RUN_AGREEMENT
+   * - logic bench failures, outputs unknown after reset
+     - 0, 0
+     - LOGIC_FIGURES
+     -
+     -
+     - Icarus, RUN_LOGIC
+   * - routing violations, worst setup and hold slack (ns)
+     - 0, 0, 0
+     - FLOW_FIGURES
+     -
+     -
+     - stock OpenROAD flow at its slow and fast corners, 5% derate, RUN_FLOW
+
+The SNDR rows miss because ring 1's tuning bend gives a second harmonic of -48 to -52 dBc at tt, and because of the
+jitter estimate at the slow corner. The stretch rows (SNDR 62 dB, fast-mode power 40 uW) are not met.
+
+Power
+-----
+
+power_slow and power_fast count the transistor circuit, which the channel bench measures at zero input after
+start-up. The logic's power comes from the routed design at the typical corner with the activity of the channel
+replays at tt, RUN_POWER.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Transistors (uW)
+     - Logic (uW)
+     - Total (uW)
+   * - slow
+     - 14.97
+     - LOGIC_SLOW
+     - TOTAL_SLOW
+   * - fast
+     - 48.88
+     - LOGIC_FAST
+     - TOTAL_FAST
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area (um2)
+     - Source
+   * - ring 1 with its cmim loads
+     - 8,272
+     - drawn, ring1.area_um2 of signoff/ring1.toml
+   * - other analog blocks
+     - AREA_ANALOG
+     - estimate: their capacitor and gate area at ring 1's drawn density, not drawn
+   * - logic
+     - AREA_LOGIC
+     - standard-cell area after the stock flow, RUN_FLOW
+   * - whole IP
+     - AREA_TOTAL
+     - sum of the above
+
+Curves
+------
+
+.. image:: tuning.png
+
+Ring 1's tuning at tt in both modes, and its residual from a straight line (extracted, CI run of commit e030ff8).
+
+.. image:: spectrum.png
+
+The model's output spectrum at tt in both modes, -1 dBFS tone at a fifth of the band (model, RUN_PLOT).
+
+.. image:: convergence.png
+
+The pulse-gain calibration in the model at tt, against the model's own pulse gain (model, RUN_PLOT).
+
+.. image:: ring1_layout.png
+
+Ring 1's layout.
