@@ -7,11 +7,15 @@ Thirlo error chain: ring 1, buffers, detector, errext and clkbuf at zero input
 * the supply, reference and input are dc from the operating point, and ring 1 starts from a set state, so
 * it runs in order from its first level and no start-up is simulated. The clock period is set for an advance
 * of about 5 levels an edge, so that odd and even levels alternate and every pulse ends within its period.
-.param chain_period={ts*5/7}
+* The model bench sets it from the tuning run. Run alone, the deck takes ring 1's zero-input advance as 6.1 levels
+* a sample, the middle of 5.61 to 6.59 over the corners; any advance of 4.5 to 5.5 an edge puts both parities
+* among the three edges.
+.param chain_period={ts*5/6.1}
 .param lead={ts/4}
 .param tstop={lead+(samples+0.75)*chain_period}
 .csparam tfirst={lead}
 .csparam tstop={tstop}
+.csparam period={chain_period}
 
 .include $ROOT/cells/detector.spice
 .include $ROOT/cells/errext.spice
@@ -80,6 +84,7 @@ save v(clka) v(pulse) v(n10) v(n11) v(n12) v(n13) v(n14) v(n15) v(n16)
 tran 1n $&tstop 0 5n
 write error_chain.raw
 echo "window $&tfirst $&tstop"
+echo "chain_period $&period"
 rusage all
 .endc
 .end
