@@ -1196,10 +1196,12 @@ reset_unknowns, the count of clock edges at which CODE, OVR or DITHER is unknown
 
 The stand-in's ring 1 advances 7 + 2.3 IIN / full scale levels a sample. Ring 2 advances 3.00 levels, 4.00 for each
 clock period of pulse and 1.51 with the dither, ring 2's figures at tt in fast mode, so the calibration must move all
-three from the logic's reset values. Each ring's phase takes 0.005 level rms of noise a sample, half the model's
-estimate for ring 1 at tt. Without it the pulse gain ended 2.1% off (4.085 against 4.00), and with the logic's own
-gains in the stand-in 1.3% off, because noiseless rings repeat patterns of levels (Background calibration). That
-miss is listed as logic_noiseless in signoff/pending.
+three from the logic's reset values. Ring 1's sampled phase takes 0.005 level rms of white noise and ring 2's phase a
+random walk of 0.005 level rms a sample. The model's jitter estimate for ring 1 at tt is 0.008 to 0.012 level a
+sample as a random walk, which reaches the code unshaped and would hide the filter's in-band error against the
+0.3 ratio, so ring 1's noise here is white. Without any noise the pulse gain ended 2.1% off (4.085 against 4.00),
+and with the logic's own gains in the stand-in 1.3% off, because noiseless rings repeat patterns of levels
+(Background calibration). That miss is listed as logic_noiseless in signoff/pending.
 
 The in-band noise uses a Hann window over bins 2 to N/64 and leaves out two bins each side of the tone and its second
 and third harmonics. The planted logic fault makes the decoder take the earlier of two adjacent bits; the bench then

@@ -15,8 +15,9 @@ module thirlo_standin #(
     parameter real DELAY = 3.0,
     // two adjacent windows are both open this close to a boundary, in levels
     parameter real OVERLAP = 0.05,
-    // each ring's phase noise a sample, levels rms; the model bench's estimate from .noise at tt is 0.009 to
-    // 0.012 for ring 1. Without it the rings repeat patterns of levels that bias the pulse-gain correlation.
+    // phase noise, levels rms: white on ring 1's sampled phase and a random walk a sample on ring 2's. Without it
+    // the rings repeat patterns of levels that bias the pulse-gain correlation. A random walk on ring 1, as its
+    // jitter is, would reach the code unshaped and hide the filter's in-band error.
     parameter real PHASE_NOISE = 0.005,
     parameter int NOISE_SEED = 7
 ) (
@@ -30,6 +31,7 @@ module thirlo_standin #(
 
     int  noise_seed = NOISE_SEED;
     real phase1 = PHASE1_START;
+    real sampled;
     real phase2 = PHASE2_START;
     real rate1 = 0.0;          // ring 1 levels a ns
     real rate2 = 0.0;          // ring 2 levels a ns, pulse and dither included
@@ -63,14 +65,15 @@ module thirlo_standin #(
 
     always @(posedge clk) begin
         if (started) begin
-            phase1 += rate1 * ($realtime - last_edge) + PHASE_NOISE * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
+            phase1 += rate1 * ($realtime - last_edge);
             phase2 += rate2 * ($realtime - last_edge) + PHASE_NOISE * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
         end
         started = 1;
         last_edge = $realtime;
 
-        level = $floor(phase1);
-        fraction = phase1 - level;
+        sampled = phase1 + PHASE_NOISE * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
+        level = $floor(sampled);
+        fraction = sampled - level;
         word = 14'(1) << modulo14(level);
         if (fraction < OVERLAP)
             word |= 14'(1) << modulo14(level - 1);
