@@ -8,7 +8,7 @@ the next rising node boundary is the first stage's quantization error, delivered
 into the second ring. The logic differentiates both phases and cancels the first stage's error in a
 noise-cancellation filter, leaving second-order shaped noise. A pin selects the slow mode (1 MHz, +-1 uA full scale)
 or the fast mode (4 MHz, +-4 uA). Every analog and mixed-signal cell is hand-written transistor-level SPICE on the
-kit's sg13_lv devices and cap_cmim, and the logic is synthesisable SystemVerilog.
+kit's sg13_lv devices and cap_cmim, and the logic is synthesisable SystemVerilog. The datasheet is doc/datasheet.rst.
 
 ```
    IREF   FAST                    IIN (photodiode)
@@ -29,7 +29,7 @@ kit's sg13_lv devices and cap_cmim, and the logic is synthesisable SystemVerilog
                                            1 latch on DITHER (CLKA) -> DITHER_R
                                                       |
                       logic (rtl/thirlo_logic.sv): decode, differentiate, offset, per-sample Gd, NCF,
-                      LFSR, overrange flag -> CODE, OVR, DITHER
+                      background calibration, LFSR, overrange flag -> CODE, OVR, DITHER
 ```
 
 ## Ports
@@ -40,7 +40,7 @@ kit's sg13_lv devices and cap_cmim, and the logic is synthesisable SystemVerilog
 | IREF | analog | 1 uA reference drawn out of the pin |
 | CLK | in | 1 MHz (slow mode) or 4 MHz (fast mode) |
 | FAST | in | high selects the fast mode; change it only with RST_N low |
-| RST_N | in | logic reset; hold it low for at least the start-up time, and hold IIN at zero for 20 samples after it rises; CODE stays 0 until the 23rd falling clock edge after it |
+| RST_N | in | logic reset; hold it low for at least the start-up time, release it between 10 ns after a falling clock edge and a quarter period before the next, and hold IIN at zero for 20 samples after it rises; CODE stays 0 until the 23rd falling clock edge after it, and the calibrated pulse gain is final at the 65,521st |
 | CODE[15:0] | out | signed output in ring-1 levels with 10 fractional bits, offset removed |
 | OVR | out | high while d1 leaves 2 to 12 or a PH1 word has no bit set |
 | VDD, VSS | supply | 1.08 to 1.32 V |
@@ -81,7 +81,8 @@ error is 0.0025% of full scale under its 5%, and start-up 0.4 us under its 20 us
 1.6 us and ring 2 from 4.8 us, and the start-up figure is where the four-sample mean of ring 2's own advance, whose
 fit residual is 0.12 level rms, last strays 5% from the median of the record's end (design notes, Ring 1's extracted
 netlist in the benches). ncf_leakage is met except at the slow corner in fast mode, +0.52 against 0.29, where ring
-2's pulse gain is 3.05 against the logic's fixed rho g_d of 4.58, until the dither correlator sets it.
+2's pulse gain is 3.05 against the logic's reset value of 4.58, because the channel's 37 clock periods end before
+the logic's calibration starts at falling edge 64.
 
 The first-stage bench (benches/first_stage.sp) runs bias, ring 1, buffers, detector, errext, sampler and clkbuf, and
 checks every sample against ring 1's own phase. In slow mode it counts 4 samples from 5.5 us, 2 at -FS and 2 after a
@@ -118,7 +119,8 @@ Ring 2 and the dac under known pulses and dither (benches/ring2.sp):
 | fast | slow | 2.92 | 5.22 | 1.97 | 2.66 | 0.058 | 0.111 | 3.27, 7.49 |
 | fast | fast | 2.74 | 4.48 | 1.61 | 2.79 | 0.098 | 0.005 | 3.16, 6.67 |
 
-The logic holds a2 = 3.07, g_d = 1.68 and rho = 2.73 for both modes until the dither correlator is built.
+The logic starts from a2 = 3.07, g_d = 1.68 and a pulse gain of 4.58 in both modes and calibrates all three, with
+the pulse's spill, in the background (Model and logic).
 
 Ring 1 tuning (bench tuning), slow mode / fast mode, with the product's buffer on every node, each loaded by the
 detector gates' inputs that it drives, and the spread of its 14 interval widths in levels:
