@@ -22,6 +22,7 @@
 module logic_bench;
 
     import logic_measure::*;
+    import ring_words::*;
 
     localparam real PERIOD = 1000.0;
     localparam real RHO = 2.5;
@@ -128,17 +129,7 @@ module logic_bench;
         if (loop_watched)
             note_unknown("dut", loop_code, loop_ovr, loop_dither);
 
-    function automatic logic [6:0] buffer_word(input int window);
-        logic [6:0] nodes;
-        nodes = 7'b0101010;
-        for (int c = 0; c <= window; c++)
-            nodes[c % 7] = ~nodes[c % 7];
-        return ~nodes;
-    endfunction
 
-    function automatic int modulo14(input int value);
-        return ((value % 14) + 14) % 14;
-    endfunction
 
     task automatic check(input string what, input int got, input int expected);
         if (got !== expected) begin

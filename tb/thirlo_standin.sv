@@ -4,7 +4,9 @@
 // ADVANCE_ZERO + ADVANCE_SPAN iin / full scale levels a clock period, and ring 2 ADVANCE_RING2
 // levels, GAIN_PULSE for each clock period of pulse and GAIN_DITHER while the retimed dither is
 // high. Both rings hold their advance a sample in either mode; the words follow CLKA by DELAY.
-module thirlo_standin #(
+module thirlo_standin
+    import ring_words::*;
+#(
     parameter real ADVANCE_ZERO = 7.0,
     parameter real ADVANCE_SPAN = 2.3,
     parameter real ADVANCE_RING2 = 3.0,
@@ -45,18 +47,7 @@ module thirlo_standin #(
     bit  started = 0;
     logic [13:0] word;
 
-    function automatic int modulo14(input int value);
-        return ((value % 14) + 14) % 14;
-    endfunction
 
-    // window 13 has N = 0101010 and crossing c flips node c mod 7; the buffers invert
-    function automatic logic [6:0] buffer_word(input int window);
-        logic [6:0] nodes;
-        nodes = 7'b0101010;
-        for (int c = 0; c <= window; c++)
-            nodes[c % 7] = ~nodes[c % 7];
-        return ~nodes;
-    endfunction
 
     initial begin
         ph1 = 'x;

@@ -4,7 +4,7 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SOURCES = ["rtl/thirlo_logic.sv", "tb/logic_measure.sv", "tb/thirlo_standin.sv", "tb/logic_bench.sv"]
+SOURCES = ["rtl/thirlo_logic.sv", "tb/logic_measure.sv", "tb/ring_words.sv", "tb/thirlo_standin.sv", "tb/logic_bench.sv"]
 FIGURES = ("failures", "reset_unknowns")
 
 
