@@ -157,8 +157,9 @@ mode by 0.002 (design notes, Mismatch runs).
 ## Running it
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off command), ngspice 45, KLayout 0.30, Icarus Verilog
-13 (iverilog and vvp), GNU make and patch, and Python 3.11. The IHP SG13G2 kit must lie under
-`$PDK_ROOT` (default /opt/pdk). Python packages are pinned in requirements.txt.
+13 (iverilog and vvp), Yosys with read_slang, OpenROAD, GNU make and patch, and Python 3.11. OpenROAD-flow-scripts must
+lie under `$FLOW_HOME` (default /opt/orfs/flow) and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). Python
+packages are pinned in requirements.txt.
 
 The main job, the whole channel at the typical corner in both modes:
 
