@@ -34,3 +34,6 @@ export FASTROUTE_TCL = $(FLOW_SOURCES)/fastroute.tcl
 # no decap cells; fillers go in before detailed routing
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(FLOW_SOURCES)/fill.tcl
+# the fillers leave no room for diodes after detailed routing, where placing two failed (DPL-0036); antennas are
+# repaired after global routing, and the final check reports what is left
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
