@@ -154,6 +154,53 @@ three at tt, and writes doc/mismatch.rst, made from the runs of commit e030ff8. 
 channel gave no figure, because ring 2's fit residual exceeded 0.15 level rms, and seed 3 missed ncf_leakage in fast
 mode by 0.002 (design notes, Mismatch runs).
 
+### Model and logic
+
+The real-number model (model/, one SystemVerilog file a block) runs the logic itself. The model bench
+(thirlo/model.py) simulates ring 1's tuning and interval widths, ring 2 with the dac under known pulses and dither,
+the error chain and `.noise` of each ring at the corner and mismatch sample that signoff sets, then runs the model
+with a -1 dBFS tone at a fifth of the band for 65,536 samples of calibration and a record of 16,384. Its jitter is an
+estimate from `.noise` (design notes, Real-number model). Figures from `signoff sim` runs of commit 320d39b, three
+mismatch samples a corner and mode, slow mode / fast mode:
+
+| corner | sndr_db | gd_error_pct | ring 2's pulse gain G2 | ring 1 jitter estimate (level a sample) |
+|---|---|---|---|---|
+| tt | 50.33 to 51.72 / 47.00 to 49.18 | 0.25, 0.33, 1.34 / 0.56, 0.89, 3.42 | 5.06 to 5.88 / 3.84 to 4.16 | 0.0085 / 0.0115 |
+| slow | 42.13 to 42.92 / 38.10 to 38.28 | 0.46, 1.07, 2.41 / 0.48, 0.76, 2.51 | 4.23 to 4.41 / 3.02 to 3.08 | 0.021 / 0.022 |
+| fast | 49.71 to 50.20 / 40.45 to 41.13 | 0.68, 0.90, 1.47 / 0.99, 1.25, 2.28 | 5.00 to 5.62 / 4.36 to 4.42 | 0.0071 / 0.0088 |
+
+Neither row is met. With ring 2's own gains in the logic the model still gives 47 to 52 dB at tt, because ring 1's
+tuning bend makes a second harmonic of -48 to -52 dBc, and at the slow corner the jitter estimate takes most of the
+rest (design notes, Ring 1's tuning bend in the model). The logic calibrates the pulse gain in the background from
+reset values 22% to 52% away, to within 0.25% to 3.42% (doc/convergence.png); 8 of the 18 runs end more than 1%
+off, and at a held DC input of an even advance the pulse gain does not adapt at all (design notes, Background
+calibration; design review, F1 and F2).
+
+The agreement bench compares the model's mean first-stage code with ring 1, its detector, errext and sampler at
+-0.6, 0 and +0.6 of full scale (code_error_pct, the largest of the three, % of full scale). AGREEMENT_TEXT
+
+The error-chain bench runs ring 1, its buffers, the detector, errext and clkbuf over three clock edges from a set
+state, and measures each pulse's width against ring 1's own phase as the model bench does. The row
+error_chain_parity holds the odd levels' mean width error less the even levels' within 0.12 level. The planted
+errext fault, odd levels reset one window early, reads 0.78 to 0.87 there and takes the model at tt in slow mode from
+50.42 dB and 0.38% to 14.62 dB and 76.7% (design notes, Error chain row).
+
+| corner | mode | advance an edge | width error, even | width error, odd | parity error |
+|---|---|---|---|---|---|
+| tt | slow | 5.198 | 0.0038 | 0.0038 | 0.000028 |
+| tt | fast | 5.327 | 0.1218 | 0.1228 | 0.0010 |
+| slow | slow | 5.409 | 0.0575 | 0.0562 | 0.0013 |
+| slow | fast | 4.815 | 0.2114 | 0.2080 | 0.0033 |
+| fast | slow | 4.617 | -0.0159 | -0.0166 | 0.00066 |
+| fast | fast | 4.823 | 0.0720 | 0.0728 | 0.00086 |
+
+These are `signoff sim` runs of commit 980fef0, whose error-chain deck and measurement this commit keeps.
+
+The logic bench (tb/logic_bench.sv, Icarus) checks the decoders, differentiators, filter, offset, LFSR and overrange
+flag against known answers, runs the logic in a closed loop with a behavioural stand-in for the IP through its
+calibration, and checks that every output is known after reset. It found no failure and no unknown output
+(`signoff sim` of commit 320d39b, 25 CPU-seconds); the planted decoder fault gives 19 failures. FLOW_TEXT
+
 ## Running it
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off command), ngspice 45, KLayout 0.30, Icarus Verilog
