@@ -136,16 +136,16 @@ mismatch sample, and its jitter is an estimate from .noise. Figures are given sl
      - schematic, CI run of commit e030ff8
    * - SNDR at OSR 32 (dB)
      - 52
-     - SNDR_TT
-     - SNDR_SLOW
-     - SNDR_FAST
-     - model, RUN_MODEL; missed
+     - 50.33 to 51.72 / 47.00 to 49.18
+     - 42.13 to 42.92 / 38.10 to 38.28
+     - 49.71 to 50.20 / 40.45 to 41.13
+     - model, three mismatch samples each, signoff sim of commit 320d39b; missed
    * - pulse-gain error after 65,536 samples (%)
      - 1
-     - GD_TT
-     - GD_SLOW
-     - GD_FAST
-     - model with the logic, RUN_MODEL; missed in some seeds
+     - 0.25 to 1.34 / 0.56 to 3.42
+     - 0.46 to 2.41 / 0.48 to 2.51
+     - 0.68 to 1.47 / 0.99 to 2.28
+     - model with the logic, three mismatch samples each, signoff sim of commit 320d39b; missed in some seeds
    * - mean first-stage code, model against transistors (% of full scale)
      - 2
      - AG_TT
@@ -154,10 +154,10 @@ mismatch sample, and its jitter is an estimate from .noise. Figures are given sl
      - model and schematic, RUN_AGREEMENT
    * - logic bench failures, outputs unknown after reset
      - 0, 0
-     - LOGIC_FIGURES
+     - 0, 0
      -
      -
-     - Icarus, RUN_LOGIC
+     - Icarus, signoff sim of commit 904ad6f
    * - routing violations, worst setup and hold slack (ns)
      - 0, 0, 0
      - FLOW_FIGURES
@@ -222,11 +222,11 @@ Ring 1's tuning at tt in both modes, and its residual from a straight line (extr
 
 .. image:: spectrum.png
 
-The model's output spectrum at tt in both modes, -1 dBFS tone at a fifth of the band (model, RUN_PLOT).
+The model's output spectrum at tt in both modes, -1 dBFS tone at a fifth of the band (model, mismatch sample 1, signoff sim of commit 320d39b, made by thirlo/plots.py).
 
 .. image:: convergence.png
 
-The pulse-gain calibration in the model at tt, against the model's own pulse gain (model, RUN_PLOT).
+The pulse-gain calibration in the model at tt, against the model's own pulse gain (model, mismatch sample 1, signoff sim of commit 320d39b, made by thirlo/plots.py).
 
 .. image:: ring1_layout.png
 

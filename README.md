@@ -199,7 +199,7 @@ These are `signoff sim` runs of commit 980fef0, whose error-chain deck and measu
 The logic bench (tb/logic_bench.sv, Icarus) checks the decoders, differentiators, filter, offset, LFSR and overrange
 flag against known answers, runs the logic in a closed loop with a behavioural stand-in for the IP through its
 calibration, and checks that every output is known after reset. It found no failure and no unknown output
-(`signoff sim` of commit 320d39b, 25 CPU-seconds); the planted decoder fault gives 19 failures. FLOW_TEXT
+(`signoff sim` of commit 904ad6f, about 25 CPU-seconds); the planted decoder fault gives 19 failures. FLOW_TEXT
 
 ## Running it
 
