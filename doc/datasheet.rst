@@ -145,13 +145,13 @@ mismatch sample, and its jitter is an estimate from .noise. Figures are given sl
      - 0.25 to 1.34 / 0.56 to 3.42
      - 0.46 to 2.41 / 0.48 to 2.51
      - 0.68 to 1.47 / 0.99 to 2.28
-     - model with the logic, three mismatch samples each, signoff sim of commit 320d39b; missed in some seeds
+     - model with the logic, three mismatch samples each, signoff sim of commit 320d39b; missed in 8 of 18 runs
    * - mean first-stage code, model against transistors (% of full scale)
      - 2
-     - AG_TT
-     - AG_SLOW
-     - AG_FAST
-     - model and schematic, RUN_AGREEMENT
+     - 1.17 / 1.90
+     - 0.62 / 2.36
+     - 2.15 / 2.77
+     - model and schematic, signoff sim of commit 320d39b; missed at three of six
    * - logic bench failures, outputs unknown after reset
      - 0, 0
      - 0, 0
@@ -160,10 +160,10 @@ mismatch sample, and its jitter is an estimate from .noise. Figures are given sl
      - Icarus, signoff sim of commit 904ad6f
    * - routing violations, worst setup and hold slack (ns)
      - 0, 0, 0
-     - FLOW_FIGURES
+     - 0, 60.25, 0.115
      -
      -
-     - stock OpenROAD flow at its slow and fast corners, 5% derate, RUN_FLOW
+     - stock OpenROAD flow at its slow and fast corners, 5% derate, run of commit f76ac6c's logic
 
 The SNDR rows miss because ring 1's tuning bend gives a second harmonic of -48 to -52 dBc at tt, and because of the
 jitter estimate at the slow corner. The stretch rows (SNDR 62 dB, fast-mode power 40 uW) are not met.
@@ -173,7 +173,7 @@ Power
 
 power_slow and power_fast count the transistor circuit, which the channel bench measures at zero input after
 start-up. The logic's power comes from the routed design at the typical corner with the activity of the channel
-replays at tt, RUN_POWER.
+replays at tt, routed logic of commit f76ac6c with the channel replays of the CI run of commit e030ff8.
 
 .. list-table::
    :header-rows: 1
@@ -184,12 +184,16 @@ replays at tt, RUN_POWER.
      - Total (uW)
    * - slow
      - 14.97
-     - LOGIC_SLOW
-     - TOTAL_SLOW
+     - 61.4
+     - 76.4
    * - fast
      - 48.88
-     - LOGIC_FAST
-     - TOTAL_FAST
+     - 242
+     - 291
+
+The replays end before the calibration starts, so every register is clocked and the calibration's arithmetic
+toggles at every sample. The logic then draws four to five times the transistors' power, and power after the
+calibration is final is not measured.
 
 Area
 ----
@@ -204,13 +208,14 @@ Area
      - 8,272
      - drawn, ring1.area_um2 of signoff/ring1.toml
    * - other analog blocks
-     - AREA_ANALOG
+     - about 5,600
      - estimate: their capacitor and gate area at ring 1's drawn density, not drawn
    * - logic
-     - AREA_LOGIC
-     - standard-cell area after the stock flow, RUN_FLOW
+     - 119,598
+     - standard-cell area after the stock flow, run of commit f76ac6c's logic, on a 674 um square die at 29%
+       utilisation
    * - whole IP
-     - AREA_TOTAL
+     - about 133,500
      - sum of the above
 
 Curves

@@ -1257,3 +1257,23 @@ The first-stage runs, whose samples step CLKA past every ring 1 boundary, agree 
 added. DITHER must reach the sampler before CLKA rises and hold until it falls. CODE and OVR are read on the rising
 edge with a fifth of the period outside. RST_N rises from 10 ns after a falling edge to a quarter period before the
 next.
+
+Logic power
+-----------
+
+The routed netlist is replayed in Icarus on the sampled words of the tt channel runs, and OpenSTA reads the activity
+with the routed parasitics and the typical library (`make flow-power`). With the calibration the logic holds 363
+flip-flops and 119,598 um2 of cells, against 135 and 37,366 um2 before it, and at tt it draws 61.4 uW in slow mode
+and 242 uW in fast mode, against 23.5 and 91.2 uW before it. In fast mode the registers take 96.5 uW, the arithmetic
+101 uW and the clock tree 44.9 uW. The transistors draw 14.97 and 48.88 uW.
+
+The replays hold the 37 clock periods of a channel run, which end before the calibration starts at edge 64. The
+offset and calibration registers stop clocking only once the pulse gain is final, so the replays clock them at
+every edge, and the calibration's adders, shifters and products follow the words at every sample though their
+registers hold. Power after the calibration is not measured. The arithmetic that remains is the filter's two products
+(residue by a1 by the inverse of the pulse gain, and the spill by the last width), which run at every sample.
+
+What would cut it, none of it built: holding the calibration's inputs while it does not adapt, so its arithmetic
+stops with its clock; the spill product in 8 bits; a product of the residue by one precomputed a1 over G2 in place of
+two; and fixed shifts a stage of the step schedule in place of barrel shifters. The logic_power row of
+signoff/pending holds this.

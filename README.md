@@ -177,7 +177,11 @@ off, and at a held DC input of an even advance the pulse gain does not adapt at 
 calibration; design review, F1 and F2).
 
 The agreement bench compares the model's mean first-stage code with ring 1, its detector, errext and sampler at
--0.6, 0 and +0.6 of full scale (code_error_pct, the largest of the three, % of full scale). AGREEMENT_TEXT
+-0.6, 0 and +0.6 of full scale (code_error_pct, the largest of the three, % of full scale). In `signoff sim` runs of commit 320d39b it gave 1.17 /
+1.90 at tt, 0.62 / 2.36 at the slow corner and 2.15 / 2.77 at the fast corner (slow mode / fast mode), so the row
+model_agreement misses at three of the six. Each transistor input counts one sample, whose pulse-width deviation of
+0.04 to 0.06 level is up to 2.8% of full scale; counting more costs more than the bench's budget, which it already
+exceeds (360 to 519 CPU-seconds against 300).
 
 The error-chain bench runs ring 1, its buffers, the detector, errext and clkbuf over three clock edges from a set
 state, and measures each pulse's width against ring 1's own phase as the model bench does. The row
@@ -199,7 +203,25 @@ These are `signoff sim` runs of commit 980fef0, whose error-chain deck and measu
 The logic bench (tb/logic_bench.sv, Icarus) checks the decoders, differentiators, filter, offset, LFSR and overrange
 flag against known answers, runs the logic in a closed loop with a behavioural stand-in for the IP through its
 calibration, and checks that every output is known after reset. It found no failure and no unknown output
-(`signoff sim` of commit 904ad6f, about 25 CPU-seconds); the planted decoder fault gives 19 failures. FLOW_TEXT
+(`signoff sim` of commit 904ad6f, about 25 CPU-seconds); the planted decoder fault gives 19 failures.
+
+The logic goes through the kit's stock OpenROAD flow (flow/run.sh, bench flow, slow and fast corners, 5% derate). On
+commit f76ac6c's logic it routed with no violation, worst setup slack 60.25 ns (RST_N recovery) and worst hold slack
+0.115 ns, with two nets over the antenna rule after detailed routing. It holds 363 flip-flops and 119,598 um2 of cells
+on a 674 um square die at 29% utilisation, and the run took 28 minutes on one core, 19 of them in detailed routing,
+against the 10 CPU-minutes budgeted.
+
+The logic's power at tt, from the routed design with the activity of the channel replays of the CI run of commit
+e030ff8 (`make flow-power`), is far above the transistors'. The power rows count the transistor circuit alone.
+
+| mode | transistors (uW) | logic (uW) | logic registers | logic arithmetic | logic clock tree | total (uW) |
+|---|---|---|---|---|---|---|
+| slow | 14.97 | 61.4 | 24.3 | 25.8 | 11.3 | 76.4 |
+| fast | 48.88 | 242 | 96.5 | 101 | 44.9 | 291 |
+
+The replays cover the 37 clock periods of a channel run, before the calibration starts, so every register is
+clocked and the calibration's arithmetic follows the words; the figures after calibration are not measured (design
+notes, Logic power).
 
 ## Running it
 
