@@ -1,9 +1,6 @@
 `timescale 1ns/1ps
 
-// the model and the logic from a reset, under a tone or a dc input. The run folder's parameters.svh sets
-// every measured input and the schedule. codes.txt holds each code after the calibration sample, gain.txt
-// the logic's pulse gain at that sample, and first_stage.txt, with +first_stage, the level and the pulse width
-// in seconds at every clock edge.
+// the run folder's parameters.svh sets every measured input and the schedule
 module model_bench;
 
     `include "parameters.svh"

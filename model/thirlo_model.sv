@@ -1,7 +1,6 @@
 `timescale 1ns/1ps
 
-// real-number model of the IP with its ports: the input current as a real, the clock, the mode pin and the
-// dither in, PH1 and PH2 out. The mode sets nothing here, because every measured input is taken in one mode.
+// the mode pin sets nothing here, because every measured input is taken in one mode
 module thirlo_model #(
     parameter int STAGES = 7,
     parameter real CLOCK_RATE = 1e6,
