@@ -269,6 +269,9 @@ tuning runs are up to 11 s over; the design notes (Channel run time, Shortened f
 time) say what was tried.
 
 Single benches at tt: `make channel`, `make first-stage`, `make ring2`, `make tuning` and `make fast-change`. `make
+logic-bench` runs the logic bench, `make flow` the stock flow into build/flow, and `make flow-power` then records the
+logic's power from the last signoff run's channel replays. `python3 -m thirlo.plots model SLOW GAIN FAST GAIN` draws
+doc/spectrum.png and doc/convergence.png from two model runs' folders and their pulse gains. `make
 crossed` runs the benches at the crossed corners and `make mismatch` the fixed-seed mismatch runs. `make layout` draws
 ring 1 (build/gds/ring1.gds), and `signoff run signoff/ring1.toml` judges it.
 
@@ -277,10 +280,12 @@ ring 1 (build/gds/ring1.gds), and `signoff run signoff/ring1.toml` judges it.
 | folder | contents |
 |---|---|
 | cells | one SPICE subcircuit a block; detector, errext, sampler and thirlo are parents included by the benches |
-| benches | the ngspice decks tuning, first_stage, ring2, channel, fast_change and bias (the last two with no row), and the solver settings they share (solver.inc) |
-| rtl, tb | the logic, its logging wrapper, the replay bench that runs it on a channel run's words, and its unit bench |
-| thirlo | Python measurement code (numpy, scipy) run after each bench, the tuning plot and the cost table of a signoff run |
+| benches | the ngspice decks tuning, first_stage, ring2, error_chain, channel, fast_change and bias (the last two with no row), the block decks that the model and agreement benches run (first_stage_dc, ring_noise), and the solver settings they share (solver.inc) |
+| rtl, tb | the logic; its logging wrapper and the replay bench that runs it on a channel run's words; the logic bench with its stand-in for the IP and its in-band measurement |
+| model | the real-number model, one SystemVerilog file a block, and its bench with the logic |
+| flow | the logic's stock OpenROAD flow: run script, ORFS configuration, SDC with the IP's port timing, tracks, fill, and the power script |
+| thirlo | Python measurement code (numpy, scipy) run after each bench, the model and agreement benches, the flow's figures and power, the plots and the cost table of a signoff run |
 | tests | pytest; tests/cases for own inputs, tests/faults for deliberate-bug patches |
 | signoff | thirlo.toml, ring1.toml, the copied limits, pending |
 | layout | the KLayout scripts that draw ring 1 and its picture |
-| doc | design review table, design notes, ring 1 layout, bias bank margins, crossed corners, mismatch runs (made by `make mismatch`), tuning and layout plots |
+| doc | datasheet, design review table, design notes, ring 1 layout, bias bank margins, crossed corners, mismatch runs (made by `make mismatch`), tuning, spectrum, calibration and layout plots |
