@@ -1223,6 +1223,13 @@ density of 0.5 it took 6, and at 30% utilisation 4.7, converging in four iterati
 um2 of cells against 47,000 for speed. The clock tree, left free, took buf_16 and drew 40.7 uW in fast mode; it is
 built from buf_2 and buf_4.
 
+With the calibration the logic has 363 flip-flops and 119,598 um2 of cells. The first run of the flow on it stopped
+after detailed routing: the router's antenna repair found two nets over the rule and could not place their diodes
+(DPL-0036), because the fillers that go in before detailed routing had taken every free site. The flow now skips the
+antenna repair after detailed routing (SKIP_ANTENNA_REPAIR_POST_DRT); the repair after global routing takes 11
+violations to none, and the final check reports the two that detailed routing leaves. The run took 28 minutes on one
+core, 19 of them in detailed routing.
+
 Port timing of the logic
 ------------------------
 
