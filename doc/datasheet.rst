@@ -103,43 +103,43 @@ mismatch sample, and its jitter is an estimate from .noise. Figures are given sl
      - 4.24 to 8.43 / 4.29 to 8.59
      - 4.51 to 8.62 / 4.08 to 7.55
      - 3.80 to 7.46 / 3.79 to 7.94
-     - extracted, CI run of commit e030ff8
+     - extracted, CI runs of commits e030ff8 and f76ac6c
    * - tuning nonlinearity (% of span)
      - 0.1
      - 0.172 / 0.253
      - 0.467 / 0.818
      - 0.206 / 0.633
-     - extracted, CI run of commit e030ff8; missed
+     - extracted, CI runs of commits e030ff8 and f76ac6c; missed
    * - DC output error (% of full scale)
      - 5
      - 1.54 / 0.18
      - 0.56 / 0.34
      - 0.77 / 1.15
-     - schematic, CI run of commit e030ff8
+     - schematic, CI runs of commits e030ff8 and f76ac6c
    * - tone error (% of full scale)
      - 5
      - 2.08 / 2.05
      - 2.78 / 3.46
      - 4.9975 / 2.63
-     - schematic, CI run of commit e030ff8
+     - schematic, CI runs of commits e030ff8 and f76ac6c
    * - start-up (us)
      - 20
      - 11.6 / 2.2
      - 5.6 / 2.2
      - 19.6 / 5.7
-     - schematic, CI run of commit e030ff8
+     - schematic, CI runs of commits e030ff8 and f76ac6c
    * - power, transistors (uW)
      - 15 / 50 at tt
      - 14.97 / 48.88
      - 11.39 / 38.72
      - 20.46 / 61.40
-     - schematic, CI run of commit e030ff8
+     - schematic, CI runs of commits e030ff8 and f76ac6c
    * - SNDR at OSR 32 (dB)
      - 52
      - 50.33 to 51.72 / 47.00 to 49.18
      - 42.13 to 42.92 / 38.10 to 38.28
      - 49.71 to 50.20 / 40.45 to 41.13
-     - model, three mismatch samples each, signoff sim of commit 320d39b; missed
+     - model, three mismatch samples each, signoff sim of commit 320d39b and CI run of commit f76ac6c; missed
    * - pulse-gain error after 65,536 samples (%)
      - 1
      - 0.25 to 1.34 / 0.56 to 3.42

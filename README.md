@@ -51,8 +51,8 @@ Ring 1 is drawn (doc/layout.rst, Ring 1 layout; ring1.area_um2 is 8272 um2), and
 signoff/thirlo.toml simulates its extracted netlist with the other blocks' schematics. The figures below come from
 `signoff sim` runs of the decks and cells of commit e030ff8 with the machine's cores shared: the channel at each
 corner, and the first-stage, tuning and ring 2 benches from the nominal runs that `make mismatch` makes beside its
-samples. The whole CI run of commit e030ff8 (Running it) gave the same figures. This commit differs from it only in
-documents and pending reasons.
+samples. The whole CI runs of commits e030ff8 and f76ac6c (Running it) gave the same figures; the cells and decks of
+these benches are unchanged since e030ff8, and the logic's calibration starts after a channel run's last sample.
 
 The channel bench (benches/channel.sp) runs the whole IP with the logic's own dither: a supply ramp, 4 clock periods
 before reset, the 20 zero-input samples of the logic's offset window, 5 samples at -0.6 of full scale, and a band-edge
@@ -161,7 +161,7 @@ The real-number model (model/, one SystemVerilog file a block) runs the logic it
 the error chain and `.noise` of each ring at the corner and mismatch sample that signoff sets, then runs the model
 with a -1 dBFS tone at a fifth of the band for 65,536 samples of calibration and a record of 16,384. Its jitter is an
 estimate from `.noise` (design notes, Real-number model). Figures from `signoff sim` runs of commit 320d39b, three
-mismatch samples a corner and mode, slow mode / fast mode:
+mismatch samples a corner and mode, slow mode / fast mode; the CI run of commit f76ac6c gave the same:
 
 | corner | sndr_db | gd_error_pct | ring 2's pulse gain G2 | ring 1 jitter estimate (level a sample) |
 |---|---|---|---|---|
@@ -177,11 +177,12 @@ off, and at a held DC input of an even advance the pulse gain does not adapt at 
 calibration; design review, F1 and F2).
 
 The agreement bench compares the model's mean first-stage code with ring 1, its detector, errext and sampler at
--0.6, 0 and +0.6 of full scale (code_error_pct, the largest of the three, % of full scale). In `signoff sim` runs of commit 320d39b it gave 1.17 /
+-0.6, 0 and +0.6 of full scale (code_error_pct, the largest of the three, % of full scale). In `signoff sim` runs of commit 320d39b and in the CI run
+of commit f76ac6c it gave 1.17 /
 1.90 at tt, 0.62 / 2.36 at the slow corner and 2.15 / 2.77 at the fast corner (slow mode / fast mode), so the row
 model_agreement misses at three of the six. Each transistor input counts one sample, whose pulse-width deviation of
 0.04 to 0.06 level is up to 2.8% of full scale; counting more costs more than the bench's budget, which it already
-exceeds (360 to 519 CPU-seconds against 300).
+exceeds (420 to 637 s of analysis in the CI run, against 300).
 
 The error-chain bench runs ring 1, its buffers, the detector, errext and clkbuf over three clock edges from a set
 state, and measures each pulse's width against ring 1's own phase as the model bench does. The row
@@ -242,31 +243,37 @@ The tests that CI runs (the pytest suite, then `signoff run` on every configurat
 item is on the pending list, signoff/pending, which .ci/run prints. make check runs the two configurations side by
 side, signoff/ring1.toml at low priority, and .ci/run prints make check's elapsed and CPU time.
 
-On this 8-core machine the whole of CI (`bash .ci/run` on a clean clone of commit e030ff8, empty HOME, shared/
-beside it, nothing else running) took 46 minutes and exited 0, with SIGNOFF OPEN for both configurations. make check
-took 2,781 s elapsed and 20,138 s (336 minutes) of CPU. pytest gave 161 passed. The specification runs of
-signoff/thirlo.toml took 2,581 s and its planted fault's six ring 2 runs 180 s after them; signoff/ring1.toml ran
-beside it at low priority (drc, lvs, pex and its planted layout fault passed) and ended within that time. Every figure
-of that run equals the `signoff sim` figure given above. The commit d2e5f8b before the benches were cut took 113
-minutes. Each run's analysis time and transient timepoints, from ngspice's `rusage all` in that run (`make costs`
-prints them for the last signoff run), in seconds / timepoints:
+On this 8-core machine the whole of CI (`bash .ci/run` on a clean clone of commit f76ac6c, empty HOME, shared/
+beside it) took 81 minutes and exited 0, with SIGNOFF OPEN for both configurations. make check took 4,873 s elapsed
+and 31,085 s (518 minutes) of CPU, and pytest gave 239 passed. The specification runs of signoff/thirlo.toml took
+4,408 s and its three planted faults 393 s after them; signoff/ring1.toml ran beside it at low priority (drc, lvs,
+pex and its planted layout fault passed) and ended within that time. The flow bench's single run started about 45
+minutes in and took 30 minutes, 22 of them in detailed routing, and it ended last. Every transistor figure of that run
+equals the CI run of commit e030ff8 given above to the digits shown. Each run's analysis time and transient
+timepoints, from ngspice's `rusage all` in that run (`make costs` prints them for the last signoff run), in seconds /
+timepoints; the model and agreement rows give the sum over their block decks, three mismatch samples for the model:
 
 | bench | record | tt, slow | tt, fast | slow, slow | slow, fast | fast, slow | fast, fast | budget (s) |
 |---|---|---|---|---|---|---|---|---|
-| channel | 37 clock periods | 2253 / 66,832 | 2156 / 64,634 | 2468 / 70,040 | 2304 / 66,732 | 2008 / 60,077 | 2000 / 58,718 | 1800 |
-| first_stage | 4 (slow mode) or 18 (fast mode) samples | 433 / 13,580 | 1004 / 32,161 | 507 / 14,944 | 1097 / 33,344 | 346 / 12,230 | 843 / 29,753 | 360 |
-| tuning | 9 levels of 1.35 to 1.5 periods | 122 / 20,981 | 122 / 22,069 | 106 / 20,752 | 131 / 21,208 | 119 / 19,862 | 112 / 19,726 | 120 |
-| ring2 | known pulses and dither | 126 / 24,721 | 97 / 23,465 | 135 / 25,622 | 117 / 24,582 | 84 / 23,835 | 73 / 22,542 | 240 |
-| ring2, planted fault | as ring2 | 165 / 29,440 | 143 / 26,254 | 177 / 31,317 | 144 / 27,655 | 161 / 27,449 | 140 / 24,747 | |
-| tuning, signoff/ring1.toml | as tuning | 2333 / 20,981 | 2321 / 22,069 | 2303 / 20,752 | 2336 / 21,208 | 1325 / 19,862 | 2292 / 19,726 | |
+| channel | 37 clock periods | 2204 / 66,832 | 2096 / 64,634 | 2425 / 70,040 | 2305 / 66,732 | 1948 / 60,077 | 1906 / 58,718 | 1800 |
+| first_stage | 4 (slow mode) or 18 (fast mode) samples | 416 / 13,580 | 959 / 32,161 | 478 / 14,944 | 1072 / 33,344 | 363 / 12,230 | 874 / 29,753 | 360 |
+| tuning | 9 levels of 1.35 to 1.5 periods | 112 / 20,981 | 111 / 22,069 | 127 / 20,752 | 111 / 21,208 | 106 / 19,862 | 109 / 19,726 | 120 |
+| ring2 | known pulses and dither | 125 / 24,721 | 117 / 23,465 | 131 / 25,622 | 125 / 24,582 | 119 / 23,835 | 112 / 22,542 | 240 |
+| error_chain | 3 clock edges at zero input | 77 / 4,254 | 63 / 3,796 | 78 / 4,438 | 71 / 3,976 | 69 / 3,925 | 66 / 3,632 | 90 |
+| model | four block decks, then Icarus | 270 to 277 | 261 to 265 | 270 to 304 | 276 to 290 | 252 to 284 | 237 to 244 | 300 |
+| agreement | tuning deck and three dc first-stage decks | 470 | 528 | 564 | 637 | 420 | 493 | 300 |
+| ring2, planted fault | as ring2 | 142 / 29,440 | 126 / 26,254 | 148 / 31,317 | 125 / 27,655 | 119 / 27,449 | 107 / 24,747 | |
+| error_chain, planted fault | as error_chain | 71 / 4,226 | 64 / 3,824 | 78 / 4,488 | 69 / 3,976 | 69 / 3,952 | 63 / 3,687 | |
+| tuning, signoff/ring1.toml | as tuning | 3471 / 20,981 | 3472 / 22,069 | 3480 / 20,752 | 3481 / 21,208 | 3458 / 19,862 | 2820 / 19,726 | |
 
-ngspice's analysis time is elapsed time. Every run of signoff/thirlo.toml had a core of its own, so there it is the
-run's CPU time. signoff/ring1.toml's runs, at low priority, waited for cores; they simulate the same netlist as
-signoff/thirlo.toml's tuning runs, with the same timepoints. The ring 2 bench is within its budget, and three of the
-six tuning runs are. The channel's supply ramp, 4 periods before reset and the logic's 20-sample offset window alone
-take 1,300 to 1,550 s, the fast-mode first-stage runs spend about 16,000 timepoints on their boundary samples, and the
-tuning runs are up to 11 s over; the design notes (Channel run time, Shortened first-stage bench, Tuning bench run
-time) say what was tried.
+ngspice's analysis time is elapsed time, and signoff ran up to eight runs of signoff/thirlo.toml at once beside
+signoff/ring1.toml's, so it is close to each run's CPU time there. signoff/ring1.toml's runs, at low priority, waited
+for cores; they simulate the same netlist as signoff/thirlo.toml's tuning runs, with the same timepoints. The ring 2
+and error-chain benches are within their budgets, five of the six tuning runs and 17 of the 18 model runs are, and
+the agreement runs are not. The channel's supply ramp, 4 periods before reset and the logic's 20-sample offset window
+alone take 1,300 to 1,550 s, the fast-mode first-stage runs spend about 16,000 timepoints on their boundary samples,
+and the agreement bench's three dc first-stage runs settle 0.7 to 1.25 us each; the design notes (Channel run time,
+Shortened first-stage bench, Tuning bench run time, Agreement bench) say what was tried.
 
 Single benches at tt: `make channel`, `make first-stage`, `make ring2`, `make tuning` and `make fast-change`. `make
 logic-bench` runs the logic bench, `make flow` the stock flow into build/flow, and `make flow-power` then records the
