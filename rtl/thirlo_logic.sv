@@ -12,8 +12,8 @@ module thirlo_logic #(
     // with the reset value, so y is valid from sample 5, which output_next holds before falling edge 8
     parameter int SKIP = 7,
     parameter int OFFSET_HALF = 8,        // triangular window of 2 OFFSET_HALF - 1 samples, a power of two
-    // the loops adapt from CALIBRATION_START to CALIBRATION_END falling edges after reset, then the pulse gain
-    // is divided out, so gain_pulse is final 65,536 edges after reset
+    // the loops adapt from CALIBRATION_START to CALIBRATION_END falling edges after reset, then a 16-edge
+    // division gives gain_pulse, final at edge CALIBRATION_END + 17
     parameter int CALIBRATION_START = 64,
     parameter int CALIBRATION_END = 65536 - 32
 ) (
