@@ -110,7 +110,7 @@ mismatch sample, and its jitter is an estimate from .noise. Figures are given sl
      - 0.467 / 0.818
      - 0.206 / 0.633
      - extracted, CI runs of commits e030ff8 and f76ac6c; missed
-   * - DC output error (% of full scale)
+   * - DC output error at -0.6 of full scale, G1 from ring 1's advance at zero and at that level (% of full scale)
      - 5
      - 1.54 / 0.18
      - 0.56 / 0.34
@@ -166,7 +166,8 @@ mismatch sample, and its jitter is an estimate from .noise. Figures are given sl
      - stock OpenROAD flow at its slow and fast corners, 5% derate, run of commit f76ac6c's logic
 
 The SNDR rows miss because ring 1's tuning bend gives a second harmonic of -48 to -52 dBc at tt, and because of the
-jitter estimate at the slow corner. The stretch rows (SNDR 62 dB, fast-mode power 40 uW) are not met.
+jitter estimate at the slow corner. The stretch rows (SNDR 62 dB, fast-mode power 40 uW) are not met. The DC output
+error row holds the logic's offset error at that one level; ring 1's tuning bend over the input range is not in it.
 
 Power
 -----
