@@ -136,16 +136,16 @@ mismatch sample, and its jitter is an estimate from .noise. Figures are given sl
      - schematic, CI runs of commits e030ff8 and f76ac6c
    * - SNDR at OSR 32 (dB)
      - 52
-     - 50.33 to 51.72 / 47.00 to 49.18
+     - 50.31 to 51.72 / 46.97 to 49.15
      - 42.13 to 42.92 / 38.10 to 38.28
-     - 49.71 to 50.20 / 40.45 to 41.13
-     - model, three mismatch samples each, signoff sim of commit 320d39b and CI run of commit f76ac6c; missed
+     - 49.71 to 50.20 / 40.46 to 41.13
+     - model, three mismatch samples each, CI run of commit 34f833b; missed
    * - pulse-gain error after 65,536 samples (%)
      - 1
-     - 0.25 to 1.34 / 0.56 to 3.42
+     - 0.25 to 1.30 / 1.21 to 1.34
      - 0.46 to 2.41 / 0.48 to 2.51
-     - 0.68 to 1.47 / 0.99 to 2.28
-     - model with the logic, three mismatch samples each, signoff sim of commit 320d39b; missed in 8 of 18 runs
+     - 0.68 to 1.47 / 0.99 to 2.66
+     - model with the logic, three mismatch samples each, CI run of commit 34f833b; missed in 10 of 18 runs
    * - mean first-stage code, model against transistors (% of full scale)
      - 2
      - 1.17 / 1.90

@@ -51,8 +51,9 @@ Ring 1 is drawn (doc/layout.rst, Ring 1 layout; ring1.area_um2 is 8272 um2), and
 signoff/thirlo.toml simulates its extracted netlist with the other blocks' schematics. The figures below come from
 `signoff sim` runs of the decks and cells of commit e030ff8 with the machine's cores shared: the channel at each
 corner, and the first-stage, tuning and ring 2 benches from the nominal runs that `make mismatch` makes beside its
-samples. The whole CI runs of commits e030ff8 and f76ac6c (Running it) gave the same figures; the cells and decks of
-these benches are unchanged since e030ff8, and the logic's calibration starts after a channel run's last sample.
+samples. The whole CI runs of commits e030ff8, f76ac6c and 34f833b (Running it) gave the same figures; the cells and
+decks of these benches are unchanged since e030ff8, and the logic's calibration starts after a channel run's last
+sample.
 
 The channel bench (benches/channel.sp) runs the whole IP with the logic's own dither: a supply ramp, 4 clock periods
 before reset, the 20 zero-input samples of the logic's offset window, 5 samples at -0.6 of full scale, and a band-edge
@@ -160,19 +161,19 @@ The real-number model (model/, one SystemVerilog file a block) runs the logic it
 (thirlo/model.py) simulates ring 1's tuning and interval widths, ring 2 with the dac under known pulses and dither,
 the error chain and `.noise` of each ring at the corner and mismatch sample that signoff sets, then runs the model
 with a -1 dBFS tone at a fifth of the band for 65,536 samples of calibration and a record of 16,384. Its jitter is an
-estimate from `.noise` (design notes, Real-number model). Figures from `signoff sim` runs of commit 320d39b, three
-mismatch samples a corner and mode, slow mode / fast mode; the CI run of commit f76ac6c gave the same:
+estimate from `.noise` (design notes, Real-number model). Figures from the CI run of commit 34f833b, three mismatch
+samples a corner and mode, slow mode / fast mode; a second `signoff sim` of its tt runs gave the same:
 
 | corner | sndr_db | gd_error_pct | ring 2's pulse gain G2 | ring 1 jitter estimate (level a sample) |
 |---|---|---|---|---|
-| tt | 50.33 to 51.72 / 47.00 to 49.18 | 0.25, 0.33, 1.34 / 0.56, 0.89, 3.42 | 5.06 to 5.88 / 3.84 to 4.16 | 0.0085 / 0.0115 |
+| tt | 50.31 to 51.72 / 46.97 to 49.15 | 0.25, 0.33, 1.30 / 1.21, 1.33, 1.34 | 5.06 to 5.88 / 3.83 to 4.16 | 0.0085 / 0.0115 |
 | slow | 42.13 to 42.92 / 38.10 to 38.28 | 0.46, 1.07, 2.41 / 0.48, 0.76, 2.51 | 4.23 to 4.41 / 3.02 to 3.08 | 0.021 / 0.022 |
-| fast | 49.71 to 50.20 / 40.45 to 41.13 | 0.68, 0.90, 1.47 / 0.99, 1.25, 2.28 | 5.00 to 5.62 / 4.36 to 4.42 | 0.0071 / 0.0088 |
+| fast | 49.71 to 50.20 / 40.46 to 41.13 | 0.68, 0.90, 1.47 / 0.99, 1.25, 2.66 | 5.00 to 5.62 / 4.36 to 4.42 | 0.0071 / 0.0088 |
 
 Neither row is met. With ring 2's own gains in the logic the model still gives 47 to 52 dB at tt, because ring 1's
 tuning bend makes a second harmonic of -48 to -52 dBc, and at the slow corner the jitter estimate takes most of the
 rest (design notes, Ring 1's tuning bend in the model). The logic calibrates the pulse gain in the background from
-reset values 22% to 52% away, to within 0.25% to 3.42% (doc/convergence.png); 8 of the 18 runs end more than 1%
+reset values 22% to 52% away, to within 0.25% to 2.66% (doc/convergence.png); 10 of the 18 runs end more than 1%
 off, and at a held DC input of an even advance the pulse gain does not adapt at all (design notes, Background
 calibration; design review, F1 and F2).
 
@@ -243,14 +244,16 @@ The tests that CI runs (the pytest suite, then `signoff run` on every configurat
 item is on the pending list, signoff/pending, which .ci/run prints. make check runs the two configurations side by
 side, signoff/ring1.toml at low priority, and .ci/run prints make check's elapsed and CPU time.
 
-On this 8-core machine the whole of CI (`bash .ci/run` on a clean clone of commit f76ac6c, empty HOME, shared/
-beside it) took 81 minutes and exited 0, with SIGNOFF OPEN for both configurations. make check took 4,873 s elapsed
-and 31,085 s (518 minutes) of CPU, and pytest gave 239 passed. The specification runs of signoff/thirlo.toml took
-4,408 s and its three planted faults 393 s after them; signoff/ring1.toml ran beside it at low priority (drc, lvs,
-pex and its planted layout fault passed) and ended within that time. The flow bench's single run started about 45
-minutes in and took 30 minutes, 22 of them in detailed routing, and it ended last. Every transistor figure of that run
-equals the CI run of commit e030ff8 given above to the digits shown. Each run's analysis time and transient
-timepoints, from ngspice's `rusage all` in that run (`make costs` prints them for the last signoff run), in seconds /
+On this 8-core machine the whole of CI (`bash .ci/run` on a clean clone of commit 34f833b, empty HOME, shared/
+beside it, nothing else running) took 59 minutes and exited 0, with SIGNOFF OPEN for both configurations. make check
+took 3,520 s elapsed and 23,184 s (386 minutes) of CPU, and pytest gave 239 passed. The specification runs of
+signoff/thirlo.toml took 3,209 s and its three planted faults 256 s after them; signoff/ring1.toml ran beside it at
+low priority (drc, lvs, pex and its planted layout fault passed) and ended within that time. The flow bench's single
+run started 32 minutes in and took 22 minutes, and it ended last. The CI run of commit f76ac6c, with two other jobs on
+the machine, took 81 minutes. Every transistor figure of both runs equals the CI run of commit e030ff8 given above to
+the digits shown, and the run of 34f833b gave the same timepoints as the table below with 1,478 to 1,811 s for a
+channel run. Each run's analysis time and transient timepoints, from ngspice's `rusage all` in the run of commit
+f76ac6c (`make costs` prints them for the last signoff run), in seconds /
 timepoints; the model and agreement rows give the sum over their block decks, three mismatch samples for the model:
 
 | bench | record | tt, slow | tt, fast | slow, slow | slow, fast | fast, slow | fast, fast | budget (s) |
